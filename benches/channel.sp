@@ -1,0 +1,32 @@
+* channel bench: three power-ups at 2, 20 and 200 mVpp
+* ------------------------------------------------------------------
+* channel.sp
+* Whole channel: regulation, steps, ASK pattern, current
+* ------------------------------------------------------------------
+
+.include spice/vga_chain.spice
+.include spice/agc_channel.spice
+.include benches/channel_leg.spice
+.include build/stim/channel_stimulus.spice
+
+* code 100 on every leg
+Vdd_a vdd_a 0 PWL(0 0 1u {vdd})
+Vdd_b vdd_b 0 PWL(0 0 1u {vdd})
+Vdd_c vdd_c 0 PWL(0 0 1u {vdd})
+Xa vdd_a amp_a dif_a dout_a vctrl_a 0 0 vdd_a channel_leg
+Xb vdd_b amp_b dif_b dout_b vctrl_b 0 0 vdd_b channel_leg
+Xc vdd_c amp_c dif_c dout_c vctrl_c 0 0 vdd_c channel_leg
+
+.option method=gear reltol=1e-4
+.save v(dif_a) v(dif_b) v(dif_c) v(dout_a) v(vctrl_a) v(vctrl_b) v(vctrl_c) i(vdd_a)
+
+.control
+tran 5n 170u 0 5n
+meas tran idd_a avg i(vdd_a) from=70u to=100u
+let idd_ua = -idd_a * 1e6
+echo "idd_ua = $&idd_ua"
+set wr_singlescale
+set wr_vecnames
+wrdata channel.txt v(dif_a) v(dif_b) v(dif_c) v(dout_a) v(vctrl_a) v(vctrl_b) v(vctrl_c)
+.endc
+.end

@@ -1,0 +1,30 @@
+* ------------------------------------------------------------------
+* channel_leg.spice
+* Channel with its bench source and loads
+* ------------------------------------------------------------------
+
+.param vref = 0.185
+.param fcar = 6e6
+.param rsrc = 1k
+.param cout = 50f
+
+.subckt channel_leg vdd amp dif dout vctrl c0 c1 c2
+Ibias  vdd ibias PWL(0 0 1u 10u)
+Vref   vref_src 0 PWL(0 0 1u {vref})
+Rref   vref_src vref 10k
+
+* source: 1 kOhm per side, common mode from the channel's VCM
+Bsig   sig 0 V = v(amp) * sin(2 * 3.14159265358979 * fcar * time)
+Ep     sp vcm sig 0 0.5
+En     sn vcm sig 0 -0.5
+Rp     sp inp {rsrc}
+Rn     sn inn {rsrc}
+
+Xdut   vdd 0 inp inn vref ibias c0 c1 c2 dout outp outn vcm vctrl agc_channel
+
+* loads
+Cp     outp 0 {cout}
+Cn     outn 0 {cout}
+Xload  dout_load dout vdd 0 sg13g2_inv_1
+Edif   dif 0 outp outn 1
+.ends channel_leg

@@ -1,0 +1,33 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -20 80 -20 {}
+L 4 80 -20 80 100 {}
+L 4 80 100 -80 100 {}
+L 4 -80 100 -80 -20 {}
+L 4 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=VSS dir=inout}
+T {VSS} -75 -5 0 0 0.2 0.2 {}
+L 4 -100 20 -80 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=INP dir=in}
+T {INP} -75 15 0 0 0.2 0.2 {}
+L 4 -100 40 -80 40 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=INN dir=in}
+T {INN} -75 35 0 0 0.2 0.2 {}
+L 4 80 0 100 0 {}
+B 5 97.5 -2.5 102.5 2.5 {name=OUTP dir=out}
+T {OUTP} 75 -5 0 1 0.2 0.2 {}
+L 4 80 20 100 20 {}
+B 5 97.5 17.5 102.5 22.5 {name=OUTN dir=out}
+T {OUTN} 75 15 0 1 0.2 0.2 {}
+L 4 -100 60 -80 60 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=VCM dir=in}
+T {VCM} -75 55 0 0 0.2 0.2 {}
+T {@symname} 0 -45 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 105 0 0 0.2 0.2 {hcenter=true}
