@@ -45,6 +45,14 @@ end
 if slow_us lt 0
   let slow_us = 0
 end
+
+* a core that never left zero current counts as the whole window
+if nbf_end lt 0.15
+  let fast_us = 1000
+end
+if nbs_end lt 0.15
+  let slow_us = 1000
+end
 let startup_us = fast_us
 if slow_us gt fast_us
   let startup_us = slow_us

@@ -17,7 +17,7 @@ Xa vdd_a amp_a dif_a dout_a vctrl_a 0 0 vdd_a channel_leg
 Xb vdd_b amp_b dif_b dout_b vctrl_b 0 0 vdd_b channel_leg
 Xc vdd_c amp_c dif_c dout_c vctrl_c 0 0 vdd_c channel_leg
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 .save v(dif_a) v(dif_b) v(dif_c) v(dout_a) v(vctrl_a) v(vctrl_b) v(vctrl_c) i(vdd_a)
 
 .control

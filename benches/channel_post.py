@@ -65,9 +65,10 @@ def main():
 
     # ASK pattern at 2 mVpp
     dout = data["v(dout_a)"]
-    edges = [(s.PREAMBLE_S + k * s.BIT_S + s.EDGE_S / 2, s.PREAMBLE[k] > s.PREAMBLE[k - 1])
-             for k in range(len(s.PREAMBLE) - 4, len(s.PREAMBLE))]
-    latency = m.bit_latency(time, dout, vdd / 2, edges)
+    last = range(len(s.PREAMBLE) - 4, len(s.PREAMBLE))
+    edges = [s.PREAMBLE_S + k * s.BIT_S + s.EDGE_S / 2 for k in last]
+    rising = s.PREAMBLE[last[0]] > s.PREAMBLE[last[0] - 1]
+    latency = m.bit_latency(time, dout, vdd / 2, edges, first_rising=rising)
     decided = m.decide_bits(time, dout, vdd / 2, s.PATTERN_S, s.BIT_S, len(s.PATTERN), latency)
     figure("latency_ns", latency * 1e9)
     figure("bits_correct", m.count_correct(decided, s.PATTERN))

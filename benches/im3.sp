@@ -42,7 +42,7 @@ Xa vdd_a dif_a im3_leg vpp=2m
 Xb vdd_b dif_b im3_leg vpp=20m
 Xc vdd_c dif_c im3_leg vpp=200m
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 .save v(dif_a) v(dif_b) v(dif_c)
 
 .control

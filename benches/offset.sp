@@ -9,7 +9,8 @@ Offset of the VGA chain at maximum gain
 * supplies and references
 vdd    VDD    0      {vdd}
 ibias  VDD    IBIAS  10u
-vctrl  VCTRL  0      {vdd-0.15}
+* VCTRL at the error amplifier's top rail, which reaches VDD
+vctrl  VCTRL  0      {vdd}
 
 * bias consumers
 xpd  IBPD IBPD 0 0 sg13_lv_nmos w=2u l=1u ng=2 m=1

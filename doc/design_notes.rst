@@ -1,0 +1,135 @@
+.. ------------------------------------------------------------------
+.. design_notes.rst
+.. Design failures met on the way, with cause and fix
+.. ------------------------------------------------------------------
+
+============================
+AGC Channel Design Notes
+============================
+
+Each note below records a failure seen in simulation while the first
+circuit was built, its cause and the fix now in the schematic. All runs
+were on schematics at tt unless a corner is named.
+
+1. VGA stages and bias
+======================
+
+1.1 Tail current off by a third
+-------------------------------
+
+The first tails used 2u/2u units mirrored from a 1u/1u core diode and
+carried 36 % more current than intended, so the chain reached 75 dB.
+Every device on NB is now the same 2u/2u unit.
+
+1.2 Common-mode loop margin of 22 degrees
+-----------------------------------------
+
+The PMOS diode that sets the load gates made a pole near 10 MHz under a
+50 MHz crossover. The CMFB tail was doubled, the mirror ratio halved and
+the CMFB pair degenerated with 150 to 300 kOhm of rppd between split
+tails. The margin is now above 70 degrees at tt, ss_hot and ff_cold.
+
+1.3 Gain range squeezed into 0.2 V of VCTRL
+-------------------------------------------
+
+A single weak-inversion device in the gate drive gave a slope of
+1/(n UT), so the whole gain range sat within 0.2 V of VCTRL. A diode
+under the converter halves the slope.
+
+1.4 Precharge above the 200 mVpp set point
+------------------------------------------
+
+The first onset replica precharged VCTRL to 28 dB of gain at ss_hot,
+above the gain that regulation needs at 200 mVpp. The onset current was
+lowered from about 125 nA to about 60 nA.
+
+1.5 Stage-3 offset of 170 mV
+----------------------------
+
+Tail mismatch and about 11 dB a stage gave 170 mV at 3 sigma. Larger tail
+units and a load about 0.6 dB lower brought it to 118 mV.
+
+2. Peak detector and error amplifier
+====================================
+
+2.1 Dead zone below 150 mVpp
+----------------------------
+
+The PMOS sources that subtract the standing current came from a mirror
+whose drain sat at another voltage than the tails, in weak inversion, so
+the standing current vanished and VPK stayed near 0 V up to 150 mVpp.
+The PMOS reference is now fed from quarter-size replicas of the input
+devices with their own tails.
+
+2.2 Peak lost between carrier peaks at ss_cold
+----------------------------------------------
+
+Between peaks the summing node fell to ground and had to climb back
+through a threshold, which cost 16 to 22 % of the peak. A clamp from the
+hold node and doubled copies into the summing node cut this to about
+10 %.
+
+2.3 Readout error from drain voltage
+------------------------------------
+
+The readout copy of the hold device ran 5 to 9 % high because its drain
+sat at another voltage. Both devices now have a channel length of 8 um.
+
+2.4 Detector input capacitance
+------------------------------
+
+A w=4 input pair loaded each detector input by 10.8 fF. The pair and its
+replicas were halved to w=2, for 5.7 fF with little change in linearity.
+
+3. Demodulator
+==============
+
+3.1 Rectifier that cancelled itself
+-----------------------------------
+
+Pair B first sank its drains into NMOS diodes. Its tail fixes the sum of
+both sinks, so the two rectified halves always summed to zero. PMOS
+diodes at the two subtraction nodes now absorb the deficit, so neither
+sink is ever starved.
+
+3.2 Inverted DOUT
+-----------------
+
+Three slicer stages gave DOUT low on a carrier. The slicer has two.
+
+3.3 Glitches at ff_cold
+-----------------------
+
+The 12 MHz ripple on the integrator recrossed the trip point during a
+rising edge (44 crossings for 24 edges). A small capacitor from DOUT back
+to the integrator gives a positive-feedback kick.
+
+3.4 Demodulator input capacitance
+---------------------------------
+
+With 1u/0.3u inputs the Miller charge of the high-impedance subtraction
+nodes gave 15.8 fF per side. The inputs were narrowed to 0.5u.
+
+3.5 Unequal rising and falling latency
+--------------------------------------
+
+The slicer PMOS was widened to 3u to balance the two edges.
+
+4. Benches and tools
+====================
+
+4.1 Netlists against the wrong kit
+----------------------------------
+
+A PDK variable left in the shell overrode the Makefile's default, and
+xschem wrote netlists whose every device was missing. The Makefile now
+fixes the kit and rejects a netlist with unresolved symbols.
+
+4.2 Loop-gain formula with the probe quantities mixed up
+--------------------------------------------------------
+
+The first Tian formula paired the four probe quantities wrongly and gave
+-1.0 on a hand-solved loop whose loop gain was 0.67. The measurement
+module now uses the standard form, tested against hand-solved loops, and
+the CMFB bench reads and injects on the load side of its series probe as
+that form expects.
