@@ -152,6 +152,8 @@ def symbol(ports):
 def load(name):
     # device lists import this module by name; hand them this very copy
     sys.modules.setdefault("schematic", sys.modules[__name__])
+    if HERE not in sys.path:
+        sys.path.insert(0, HERE)
     path = os.path.join(HERE, name, f"{name}.py")
     spec = importlib.util.spec_from_file_location(f"cell_{name}", path)
     module = importlib.util.module_from_spec(spec)
