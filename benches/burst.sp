@@ -18,7 +18,7 @@ Xd vdd_d amp_d dif_d dout_d vctrl_d 0 0 vdd_d channel_leg
 Xe vdd_e amp_e dif_e dout_e vctrl_e 0 0 vdd_e channel_leg
 Xf vdd_f amp_f dif_f dout_f vctrl_f vdd_f vdd_f vdd_f channel_leg
 
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 rshunt=1e12
 .save v(dif_d) v(dif_e) v(dif_f) v(vctrl_d) v(vctrl_e) v(vctrl_f)
 
 .control

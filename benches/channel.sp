@@ -17,12 +17,12 @@ Xa vdd_a amp_a dif_a dout_a vctrl_a 0 0 vdd_a channel_leg
 Xb vdd_b amp_b dif_b dout_b vctrl_b 0 0 vdd_b channel_leg
 Xc vdd_c amp_c dif_c dout_c vctrl_c 0 0 vdd_c channel_leg
 
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 rshunt=1e12
 .save v(dif_a) v(dif_b) v(dif_c) v(dout_a) v(vctrl_a) v(vctrl_b) v(vctrl_c) i(vdd_a)
 
 .control
-tran 5n 170u 0 5n
-meas tran idd_a avg i(vdd_a) from=70u to=100u
+tran 5n 185u 0 5n
+meas tran idd_a avg i(vdd_a) from=90u to=120u
 let idd_ua = -idd_a * 1e6
 echo "idd_ua = $&idd_ua"
 set wr_singlescale

@@ -10,6 +10,9 @@
 
 .subckt channel_leg vdd amp dif dout vctrl c0 c1 c2
 Ibias  vdd ibias PWL(0 0 1u 10u)
+* pin and source capacitance of the reference; with a bare current source
+* gear stops at ff_cold with a timestep too small at this node
+Cibias ibias 0 1p
 Vref   vref_src 0 PWL(0 0 1u {vref})
 Rref   vref_src vref 10k
 

@@ -18,6 +18,9 @@
 * ------------------------------------------------------------------
 .subckt im3_leg vdd dif vpp=2m
 Ibias  vdd ibias PWL(0 0 1u 10u)
+* pin and source capacitance of the reference; with a bare current source
+* gear stops at ff_cold with a timestep too small at this node
+Cibias ibias 0 1p
 Vref   vref_src 0 PWL(0 0 1u {vref})
 Rref   vref_src vref 10k
 
@@ -42,7 +45,7 @@ Xa vdd_a dif_a im3_leg vpp=2m
 Xb vdd_b dif_b im3_leg vpp=20m
 Xc vdd_c dif_c im3_leg vpp=200m
 
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 rshunt=1e12
 .save v(dif_a) v(dif_b) v(dif_c)
 
 .control

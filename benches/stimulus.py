@@ -17,10 +17,10 @@ CARRIER_HZ = 6e6
 BIT_S      = 1e-6
 EDGE_S     = 20e-9
 RAMP_S     = 1e-6
-PREAMBLE_S = 60e-6
-STEP1_S    = 120e-6
-STEP2_S    = 145e-6
-END_S      = 170e-6
+PREAMBLE_S = 80e-6
+STEP1_S    = 135e-6
+STEP2_S    = 160e-6
+END_S      = 185e-6
 SETTLE_S   = 5e-6
 
 PREAMBLE = [1, 0, 1, 0, 1, 0, 1, 0]
