@@ -115,17 +115,73 @@ nodes gave 15.8 fF per side. The inputs were narrowed to 0.5u.
 
 The slicer PMOS was widened to 3u to balance the two edges.
 
-4. Benches and tools
+4. Closed loop
+==============
+
+4.1 Precharge left on as a soft floor
+-------------------------------------
+
+The VCTRL precharge follower stayed connected after power-up. In weak
+inversion it still sourced 20 to 100 nA at the VCTRL of 20 to 200 mVpp,
+as much as the error amplifier sinks for a 70 mV error, so at 200 mVpp
+the loop settled with VPK 68 mV above VREF and the output at 414 mVpp.
+The follower's drain now comes through a switch held on by a power-up
+pulse (a 0.4 pF capacitor from VDD against a 0.12 uA sink), and the
+follower sources only picoamperes afterwards.
+
+4.2 Hold capacitor charged by the supply ramp
+---------------------------------------------
+
+The peak detector's hold node charged to 0.22 V during the 1 us supply
+ramp, before its bias was up. VPK then sat just under the over-level
+release for tens of microseconds, the error amplifier saw almost no
+error, and acquisition at 2 mVpp took 38 us. A switch driven by the same
+kind of power-up pulse clears the hold capacitor, and acquisition at tt
+fell to about 18 us.
+
+4.3 Undershoot after a step up
+------------------------------
+
+At 200 mVpp the gain law is steepest (about 460 dB/V), and the error
+amplifier cut the gain faster than the held peak released (about 2 us).
+A step from 100 to 200 mVpp undershot by 5.3 dB. The fast release sink
+of the peak detector was made 2.5 times stronger (about 0.7 us), and the
+downward boost of the error amplifier was halved. The undershoot is now
+0.24 dB at tt. The faster release lowers the mean of VPK, so the
+regulated level rose from about 330 to about 390 mVpp at tt.
+
+4.4 Overshoot after a step down at ss_cold
+------------------------------------------
+
+At ss_cold a 6 dB step down at 200 mVpp halves VPK, an error of about
+90 mV, which switched on the upward boost of the error amplifier and
+overshot by 2.8 dB. The boost sense device was made four times wider, so
+the boost starts near 100 mV of error and such a step settles on the
+linear transconductance (0.07 dB in a scratch run at ss_cold).
+
+4.5 Detector floor at small signals
+-----------------------------------
+
+With no carrier the peak detector settles at VPK of 0.07 to 0.13 V over
+the corners, because the clamp that keeps the summing node near the hold
+node also trickles current into the hold capacitor. At ss_hot VPK does
+not rise above this floor until about 300 mVpp. During power-up the error
+amplifier therefore sees only about 55 mV of error, below its boost
+threshold, and acquisition at ss_hot at 2 mVpp is slow. This is not
+fixed yet. The pattern of the channel bench starts at 88 us to keep
+20 us after the slowest acquisition.
+
+5. Benches and tools
 ====================
 
-4.1 Netlists against the wrong kit
+5.1 Netlists against the wrong kit
 ----------------------------------
 
 A PDK variable left in the shell overrode the Makefile's default, and
 xschem wrote netlists whose every device was missing. The Makefile now
 fixes the kit and rejects a netlist with unresolved symbols.
 
-4.2 Loop-gain formula with the probe quantities mixed up
+5.2 Loop-gain formula with the probe quantities mixed up
 --------------------------------------------------------
 
 The first Tian formula paired the four probe quantities wrongly and gave
@@ -133,3 +189,20 @@ The first Tian formula paired the four probe quantities wrongly and gave
 module now uses the standard form, tested against hand-solved loops, and
 the CMFB bench reads and injects on the load side of its series probe as
 that form expects.
+
+5.3 Timestep too small at ff_cold
+---------------------------------
+
+The channel bench stopped at ff_cold after 4.4 us with a timestep too
+small at the IBIAS pin, which the bench drove from a bare current source.
+The bench now gives the reference 1 pF of pin and source capacitance and
+every node a 1 TOhm shunt (rshunt), which leaves the hold and loop nodes'
+leakage in picoamperes.
+
+5.4 Run time of the channel bench
+---------------------------------
+
+With reltol 1e-4 the three-leg channel bench did not finish in 30 minutes
+on a loaded machine. A scratch leg at 2 mVpp gave the same envelope
+within 0.2 % at reltol 1e-3 in half the time, so the transient benches
+use 1e-3 with gear integration and a 5 ns step limit.
