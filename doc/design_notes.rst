@@ -146,7 +146,7 @@ At 200 mVpp the gain law is steepest (about 460 dB/V), and the error
 amplifier cut the gain faster than the held peak released (about 2 us).
 A step from 100 to 200 mVpp undershot by 5.3 dB. The fast release sink
 of the peak detector was made 2.5 times stronger (about 0.7 us), and the
-downward boost of the error amplifier was halved. The undershoot is now
+downward boost of the error amplifier was halved. The undershoot fell to
 0.24 dB at tt. The faster release lowers the mean of VPK, so the
 regulated level rose from about 330 to about 390 mVpp at tt.
 
@@ -157,9 +157,20 @@ At ss_cold a 6 dB step down at 200 mVpp halves VPK, an error of about
 90 mV, which switched on the upward boost of the error amplifier and
 overshot by 2.8 dB. The boost sense device was made four times wider, so
 the boost starts near 100 mV of error and such a step settles on the
-linear transconductance (0.07 dB in a scratch run at ss_cold).
+linear transconductance (0.07 dB in a scratch step at ss_cold, and 0.54 dB
+worst in the next ss_cold channel bench).
 
-4.5 Detector floor at small signals
+4.5 Undershoot after a step up at ff_cold
+-----------------------------------------
+
+At ff_cold the loop time constant is about 1 us, and the same step up
+undershot by 1.75 dB. Weakening the downward boost alone gave 1.27 dB in
+a scratch run, so the fast release sink went from 15u to 20u as well and
+the boost sink to 0.5u/4u. The scratch step at ff_cold then undershoots
+by 1.0 dB, and the regulated level at tt is about 430 mVpp. A release
+sink of 30u gave 0.9 dB but a level of 520 mVpp.
+
+4.6 Detector floor at small signals
 -----------------------------------
 
 With no carrier the peak detector settles at VPK of 0.07 to 0.13 V over
@@ -206,3 +217,13 @@ With reltol 1e-4 the three-leg channel bench did not finish in 30 minutes
 on a loaded machine. A scratch leg at 2 mVpp gave the same envelope
 within 0.2 % at reltol 1e-3 in half the time, so the transient benches
 use 1e-3 with gear integration and a 5 ns step limit.
+
+5.5 Timestep too small at ss_cold in the burst bench
+----------------------------------------------------
+
+The burst bench stopped at ss_cold after 60 us, while the 200 mVpp burst
+settled, with a timestep too small at the gate line of the PMOS mirrors
+that feed the peak detector, error amplifier and demodulator. That line
+had only device capacitance. bias_gen now decouples it to VDD with 0.5 pF
+and the IBIAS pin to VSS with 0.5 pF, and the bench runs through at
+ss_cold (burst acquisition 19.5 us).

@@ -39,14 +39,19 @@ The table lists every finding with its fix and the run that covers it.
      - The peak detector releases with a time constant of about 2 us
        while a carrier is present and droops slowly only while none is.
      - channel bench, settle_us and overshoot_db, steps at 2, 20 and
-       200 mVpp
+       200 mVpp at every corner. The fast release is now about 0.5 us,
+       because a 2 us release let the loop undershoot by 5 dB at 200 mVpp
    * - R2
      - The gain in dB is compressive in VCTRL, so the loop time constant
        spans 1.3 to 14 us over the input range.
      - high
-     - The gate drive in bias_gen shapes the triode gate voltage from
-       VCTRL toward a gain close to linear in dB.
-     - channel bench, tau figures at 2, 20 and 200 mVpp
+     - The gate drive in bias_gen feeds a weak-inversion current from
+       VCTRL into diodes on a replica of the stage source node, so the
+       triode overdrive grows exponentially with VCTRL. The slope in the
+       regulation range now spans about 130 to 460 dB/V at tt instead of
+       40 to 450 dB/V, and the measured loop time constants are listed
+       in the README.
+     - channel bench, tau figures after each step at 2, 20 and 200 mVpp
    * - R3
      - Maximum gain falls 2 to 3 dB a stage at ss_hot with a fixed tail
        current and a weak triode.
@@ -112,9 +117,9 @@ The table lists every finding with its fix and the run that covers it.
        falls below the carrier gate, and VPK only droops, so the gain
        sits at its floor for 50 to 100 us.
      - high
-     - The peak detector releases fast whenever VPK is above VREF by a
-       margin, whatever the carrier gate says.
-     - burst bench, burst_acquire (a project row)
+     - The peak detector releases fast whenever VPK is above 1.2 VREF,
+       whatever the carrier gate says.
+     - burst bench, burst_acquire (a project row with a 40 us limit)
    * - S2
      - With the release gate taken from the demodulator, a code that
        slices high turns a 6 dB step down into a slow droop and 29 us of
@@ -122,7 +127,8 @@ The table lists every finding with its fix and the run that covers it.
      - high
      - Carrier presence comes from the peak detector's own comparator
        with a fixed threshold near 30 % of the regulated amplitude.
-     - burst bench, step_down_top_code at code 111 (a project row)
+     - burst bench, step_down_top_code at code 111 (a project row, met
+       at every corner)
    * - S3
      - The threshold search calls a code quiet when DOUT has no edges, so
        a DOUT stuck high at the lowest codes is accepted.

@@ -29,7 +29,31 @@ INP/INN ->| VGA 1 |-->| VGA 2 |-->| VGA 3 |-->| HPF |-->| VGA 4 |-->| VGA 5 |-->
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (xschem netlists of the
+leaf cells, with estimated wire loads), simulated by `signoff run
+signoff/agc_channel.toml` in the CI run of commit RUNCOMMIT on a clean
+clone. No layout is drawn yet, so no figure comes from an extracted
+netlist, and none comes from the model. The corners are tt (1.2 V, 27 C),
+ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V, -40 C, wcs) and
+ff_cold (1.32 V, -40 C, bcs). The table gives the worst corner and the
+range over the corners.
+
+| Row | Limit | Worst | At | Range over corners | Status |
+|---|---|---|---|---|---|
+RESULTROWS
+
+The channel bench also records the loop time constant after each 6 dB
+step, as the time for the error in dB to fall to 1/e. The table lists
+them in microseconds, step up and step down.
+
+| Corner | 2 mVpp | 20 mVpp | 200 mVpp | Regulated output |
+|---|---|---|---|---|
+TAUROWS
+
+The rows that are not met, and every part not built yet, are listed in
+signoff/pending with their reasons. The sign-off verdict of the run is
+SIGNOFF OPEN, because every failing item stands there. The CI run took
+CITIME.
 
 ## 3. Commands
 
