@@ -10,7 +10,6 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from measure import agcmeas as m  # noqa: E402
-from measure import loopfit  # noqa: E402
 import stimulus as s  # noqa: E402
 
 
@@ -55,7 +54,7 @@ def main():
             final = m.settled(t_env, env, stop, s.SETTLE_S)
             settle.append(m.settling_time(t_env, env, start, stop, final))
             overshoot.append(m.overshoot_db(t_env, env, start, stop, final))
-            tau = loopfit.time_constant(t_env, env, start, stop, final)
+            tau = m.time_constant(t_env, env, start, stop, final)
             tag = f"{leg}_{int(round(start * 1e6))}"
             figure(f"settle_{tag}_us", settle[-1] * 1e6)
             figure(f"overshoot_{tag}_db", overshoot[-1])

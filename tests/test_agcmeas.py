@@ -314,3 +314,45 @@ def test_phase_margin_without_crossing():
     freq = np.logspace(1, 9, 81)
     with pytest.raises(ValueError):
         agcmeas.phase_margin(freq, two_pole(freq, 0.5, 1e3, 1e6))
+
+
+# ------------------------------------------------------------------
+# loop time constant
+# ------------------------------------------------------------------
+
+STEP_TAU = 10e-6
+FINAL_TAU = 0.3
+
+
+def response(tau, jump_db, end=60e-6):
+    t = np.arange(0, end, 1 / 6e6)
+    error_db = np.where(t < STEP_TAU, 0.0, jump_db * np.exp(-(t - STEP_TAU) / tau))
+    return t, FINAL_TAU * 10 ** (error_db / 20)
+
+
+@pytest.mark.parametrize("tau", [2e-6, 5e-6])
+def test_step_up_known_tau(tau):
+    t, env = response(tau, 6.0)
+    assert agcmeas.time_constant(t, env, STEP_TAU, 60e-6, FINAL_TAU) == pytest.approx(tau, rel=0.05)
+
+
+def test_step_down_same_as_up():
+    t, env = response(4e-6, -6.0)
+    assert agcmeas.time_constant(t, env, STEP_TAU, 60e-6, FINAL_TAU) == pytest.approx(4e-6, rel=0.05)
+
+
+def test_unsettled_returns_window():
+    t, env = response(100e-6, 6.0)
+    assert agcmeas.time_constant(t, env, STEP_TAU, 30e-6, FINAL_TAU) == pytest.approx(20e-6)
+
+
+def test_garbled_inputs_fail():
+    t, env = response(4e-6, 6.0)
+    with pytest.raises(ValueError):
+        agcmeas.time_constant(t, env[:-1], STEP_TAU, 60e-6, FINAL_TAU)
+    with pytest.raises(ValueError):
+        agcmeas.time_constant(t, -env, STEP_TAU, 60e-6, FINAL_TAU)
+    with pytest.raises(ValueError):
+        agcmeas.time_constant([], [], STEP_TAU, 60e-6, FINAL_TAU)
+    with pytest.raises(ValueError):
+        agcmeas.time_constant(t, env, 70e-6, 80e-6, FINAL_TAU)
