@@ -12,66 +12,93 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 from measure import agcmeas as m  # noqa: E402
 import stimulus as s  # noqa: E402
 
+LEGS = "abc"
+
 
 def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def main():
-    run = os.environ["SIGNOFF_DIR"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    names = ["v(dif_a)", "v(dif_b)", "v(dif_c)", "v(dout_a)",
-             "v(vctrl_a)", "v(vctrl_b)", "v(vctrl_c)"]
-    data = m.read_wrdata(os.path.join(run, "channel.txt"), names)
-    time = data["time"]
+def missing(name, error):
+    # an unsettled window prints no figure, so its row fails
+    print(f"no figure {name}: {error}", file=sys.stderr)
 
-    # envelopes per carrier cycle
-    envelopes = {}
-    for leg in "abc":
-        envelopes[leg] = m.envelope(time, data[f"v(dif_{leg})"], s.CARRIER_HZ)
 
-    # regulation window and acquisition
-    settled = {}
-    startup = {}
-    for leg in "abc":
-        t_env, env = envelopes[leg]
-        settled[leg] = m.settled(t_env, env, s.STEP1_S, s.SETTLE_S)
-        before = t_env < s.PREAMBLE_S
-        cw = m.settled(t_env, env, s.PREAMBLE_S, s.SETTLE_S)
-        startup[leg] = m.startup_time(t_env[before], env[before], 0.0, cw)
-        figure(f"out_{leg}_mvpp", settled[leg] * 1e3)
-        figure(f"startup_{leg}_us", startup[leg] * 1e6)
-    figure("window_db", m.window_db(list(settled.values())))
-    figure("startup_us", max(startup.values()) * 1e6)
-    figure("acquire_margin_us", (s.PATTERN_S - max(startup.values())) * 1e6)
-
-    # steps of 6 dB up and down
-    settle = []
-    overshoot = []
-    for leg in "abc":
-        t_env, env = envelopes[leg]
-        for start, stop in ((s.STEP1_S, s.STEP2_S), (s.STEP2_S, s.END_S)):
-            final = m.settled(t_env, env, stop, s.SETTLE_S)
-            settle.append(m.settling_time(t_env, env, start, stop, final))
-            overshoot.append(m.overshoot_db(t_env, env, start, stop, final))
-            tau = m.time_constant(t_env, env, start, stop, final)
-            tag = f"{leg}_{int(round(start * 1e6))}"
-            figure(f"settle_{tag}_us", settle[-1] * 1e6)
-            figure(f"overshoot_{tag}_db", overshoot[-1])
-            figure(f"tau_{tag}_us", tau * 1e6)
-    figure("settle_us", max(settle) * 1e6)
-    figure("overshoot_db", max(overshoot))
-
-    # ASK pattern at 2 mVpp
-    dout = data["v(dout_a)"]
+def received(time, dout, vdd):
+    """Latency from the last preamble bits, and the pattern bits received."""
     last = range(len(s.PREAMBLE) - 4, len(s.PREAMBLE))
     edges = [s.PREAMBLE_S + k * s.BIT_S + s.EDGE_S / 2 for k in last]
     rising = s.PREAMBLE[last[0]] > s.PREAMBLE[last[0] - 1]
     latency = m.bit_latency(time, dout, vdd / 2, edges, first_rising=rising)
-    decided = m.decide_bits(time, dout, vdd / 2, s.PATTERN_S, s.BIT_S, len(s.PATTERN), latency)
-    figure("latency_ns", latency * 1e9)
-    figure("bits_correct", m.count_correct(decided, s.PATTERN))
 
+    # sampled across the middle half of each bit
+    decided = m.decide_bits(time, dout, vdd / 2, s.PATTERN_S, s.BIT_S, len(s.PATTERN), latency)
+    return latency, m.count_correct(decided, s.PATTERN)
+
+
+def main():
+    run = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    names = [f"v(dif_{leg})" for leg in LEGS] + ["v(dout_a)"] + [f"v(vctrl_{leg})" for leg in LEGS]
+    data = m.read_wrdata(os.path.join(run, "channel.txt"), names)
+    time = data["time"]
+
+    envelopes = {leg: m.envelope(time, data[f"v(dif_{leg})"], s.CARRIER_HZ) for leg in LEGS}
+
+    # settled levels before the steps, and the control voltage there
+    before = {}
+    vctrl = {}
+    for leg in LEGS:
+        t_env, env = envelopes[leg]
+        before[leg] = m.settled(t_env, env, s.STEP1_S, s.SETTLE_S)
+        vctrl[leg] = m.settled(time, data[f"v(vctrl_{leg})"], s.STEP1_S, s.SETTLE_S)
+        figure(f"out_{leg}_mvpp", before[leg] * 1e3)
+        figure(f"vctrl_{leg}_mv", vctrl[leg] * 1e3)
+    figure("window_db", m.window_db(list(before.values())))
+    figure("vctrl_span_mv", m.span(list(vctrl.values())) * 1e3)
+
+    # acquisition, judged against the same input at the end of the run
+    startup = {}
+    for leg in LEGS:
+        t_env, env = envelopes[leg]
+        reference = m.settled(t_env, env, s.END_S, s.SETTLE_S)
+        try:
+            startup[leg] = m.startup_time(t_env, env, 0.0, s.PREAMBLE_S, reference)
+            figure(f"startup_{leg}_us", startup[leg] * 1e6)
+        except m.Unsettled as error:
+            missing(f"startup_{leg}_us", error)
+    if len(startup) == len(LEGS):
+        worst = max(startup.values())
+        figure("startup_us", worst * 1e6)
+        figure("acquire_margin_us", (s.PATTERN_S - worst) * 1e6)
+
+    # 6 dB steps, judged against the level before the first step
+    settle = {}
+    overshoot = {}
+    for leg in LEGS:
+        t_env, env = envelopes[leg]
+        for start, stop in ((s.STEP1_S, s.STEP2_S), (s.STEP2_S, s.END_S)):
+            tag = f"{leg}_{int(round(start * 1e6))}"
+            overshoot[tag] = m.overshoot_db(t_env, env, start, stop, before[leg])
+            figure(f"overshoot_{tag}_db", overshoot[tag])
+            try:
+                settle[tag] = m.settling_time(t_env, env, start, stop, before[leg])
+                figure(f"settle_{tag}_us", settle[tag] * 1e6)
+                figure(f"tau_{tag}_us", m.time_constant(t_env, env, start, stop, before[leg]) * 1e6)
+            except m.Unsettled as error:
+                missing(f"settle_{tag}_us", error)
+    if len(settle) == 2 * len(LEGS):
+        figure("settle_us", max(settle.values()) * 1e6)
+    figure("overshoot_db", max(overshoot.values()))
+
+    # leg c runs at threshold code 111, and steps down first
+    if "c_135" in settle:
+        figure("settle_code7_us", settle["c_135"] * 1e6)
+
+    # ASK pattern at 2 mVpp
+    latency, correct = received(time, data["v(dout_a)"], vdd)
+    figure("latency_ns", latency * 1e9)
+    figure("bits_correct", correct)
 
 if __name__ == "__main__":
     main()

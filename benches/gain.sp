@@ -40,9 +40,29 @@ let gdb = db(v(outp) - v(outn))
 meas ac gain_db find gdb at=6meg
 meas ac peak_db max gdb
 let gnorm = gdb - peak_db
-meas ac f3db when gnorm=-3 fall=last
-let f3db_mhz = f3db / 1e6
+
+* first fall below -3 dB above 6 MHz, interpolated in log f
+let f3db_mhz = 0
+let k = 1
+let found = 0
+while k < length(gnorm)
+  if found eq 0
+    if real(frequency[k]) gt 6e6
+      if gnorm[k] lt -3
+        let x0 = log10(real(frequency[k-1]))
+        let x1 = log10(real(frequency[k]))
+        let share = (gnorm[k-1] + 3) / (gnorm[k-1] - gnorm[k])
+        let f3db_mhz = 10^(x0 + share * (x1 - x0)) / 1e6
+        let found = 1
+      end
+    end
+  end
+  let k = k + 1
+end
 echo "gain_db = $&gain_db"
-echo "f3db_mhz = $&f3db_mhz"
+* no fall inside the sweep prints no figure, so the row fails
+if found eq 1
+  echo "f3db_mhz = $&f3db_mhz"
+end
 .endc
 .end

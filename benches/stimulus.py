@@ -27,11 +27,12 @@ PREAMBLE = [1, 0, 1, 0, 1, 0, 1, 0]
 PATTERN  = [int(c) for c in "11010000101101111001001110100011"]
 PATTERN_S = PREAMBLE_S + len(PREAMBLE) * BIT_S
 
-# burst into an idle receiver, and a step down at the top code
-BURST_S      = 30e-6
-BURST_END_S  = 100e-6
-BURST_STEP_S = 70e-6
-BURST_BITS   = int(round((BURST_END_S - BURST_S) / BIT_S))
+# a burst from power-up sets the reference, then idle, then the judged burst
+FIRST_S      = 5e-6
+IDLE_S       = 50e-6
+BURST_S      = 110e-6
+BURST_END_S  = 160e-6
+IDLE_CHECK_S = 10e-6
 
 # ------------------------------------------------------------------
 # Inputs: name, amplitude before, between and after the steps (Vpp)
@@ -71,24 +72,27 @@ def envelope_points(vpp_start, vpp_mid, vpp_end, keyed):
     return points
 
 
+def burst_ones(start, stop):
+    """Centres of the ones of an alternating burst that starts with a one."""
+    count = int(round((stop - start) / BIT_S))
+    return [start + (index + 0.5) * BIT_S for index in range(0, count, 2)]
+
+
 def burst_points(vpp):
-    """Idle input, then an alternating burst starting with a one."""
+    """Alternating burst from power-up, idle, then the same burst again."""
     points = [(0.0, 0.0)]
     level = 0.0
-    for index in range(BURST_BITS):
-        value = vpp / 2 if index % 2 == 0 else 0.0
-        time = BURST_S + index * BIT_S
-        points.append((time, level))
-        points.append((time + EDGE_S, value))
-        level = value
-    points.append((BURST_END_S, level))
+    for start, stop in ((FIRST_S, IDLE_S), (BURST_S, BURST_END_S)):
+        for index in range(int(round((stop - start) / BIT_S))):
+            value = vpp / 2 if index % 2 == 0 else 0.0
+            time = start + index * BIT_S
+            points.append((time, level))
+            points.append((time + EDGE_S, value))
+            level = value
+        points.append((stop, level))
+        points.append((stop + EDGE_S, 0.0))
+        level = 0.0
     return points
-
-
-def step_points(vpp_start, vpp_end):
-    """Carrier from power-up with one step at BURST_STEP_S."""
-    return [(0.0, vpp_start / 2), (BURST_STEP_S, vpp_start / 2),
-            (BURST_STEP_S + EDGE_S, vpp_end / 2), (BURST_END_S, vpp_end / 2)]
 
 
 def pwl(name, points):
@@ -109,7 +113,6 @@ def spice_lines(bench):
     elif bench == "burst":
         lines.append(pwl("d", burst_points(2e-3)))
         lines.append(pwl("e", burst_points(200e-3)))
-        lines.append(pwl("f", step_points(200e-3, 100e-3)))
     else:
         raise SystemExit(f"unknown bench {bench}")
     return lines

@@ -9,6 +9,7 @@ import numpy as np
 
 CYCLE_POINTS = 64
 TAU_ONSET_S  = 2e-6
+UNDECIDED    = -1
 
 
 # ------------------------------------------------------------------
@@ -94,11 +95,11 @@ def _window(t_env, env, t_begin, t_end):
     return t_env[inside], env[inside]
 
 
-def _error_db(env, final):
-    if final <= 0:
-        raise ValueError("final must be positive")
+def _error_db(env, reference):
+    if not reference > 0:
+        raise ValueError("reference must be positive")
     with np.errstate(divide="ignore"):
-        return 20 * np.log10(np.maximum(env, 0) / final)
+        return 20 * np.log10(np.maximum(env, 0) / reference)
 
 
 def settled(t_env, env, t_event, span=5e-6):
@@ -107,37 +108,47 @@ def settled(t_env, env, t_event, span=5e-6):
     return float(values.mean())
 
 
-def settling_time(t_env, env, t_step, t_end, final, tol_db=1.0):
-    """Time from t_step until env stays within tol_db of final up to t_end.
+class Unsettled(ValueError):
+    """The response had not settled when its window ended."""
 
-    An envelope still outside the band at t_end gives t_end - t_step, which
-    is then only a lower bound of the settling time.
+
+def settling_time(t_env, env, t_step, t_end, reference, tol_db=1.0, hold=5e-6):
+    """Time from t_step until env enters and stays within tol_db of reference.
+
+    The reference must not come from the response being judged (take the
+    regulated level before the step, or the same input in a settled leg).
+    The envelope must stay inside the band for at least hold before t_end;
+    otherwise the window ended before the response settled and Unsettled
+    is raised.
     """
     times, values = _window(t_env, env, t_step, t_end)
-    error = np.abs(_error_db(values, final))
+    error = np.abs(_error_db(values, reference))
     outside = np.nonzero(error > tol_db)[0]
     if len(outside) == 0:
         return 0.0
     last = outside[-1]
     if last == len(values) - 1:
-        return t_end - t_step
+        raise Unsettled(f"{error[-1]:.2f} dB from the reference at the end of the window")
 
     # entry into the band, interpolated between the last point out and the next
     e0, e1 = error[last], error[last + 1]
     fraction = 1.0 if not np.isfinite(e0) else (e0 - tol_db) / (e0 - e1)
     entry = times[last] + fraction * (times[last + 1] - times[last])
+    if t_end - entry < hold:
+        raise Unsettled(f"inside the band for only {(t_end - entry) * 1e6:.2f} us before the window ended")
     return float(entry - t_step)
 
 
-def overshoot_db(t_env, env, t_step, t_end, final):
-    """Overshoot beyond final after a step, in dB (0.0 when overdamped).
+def overshoot_db(t_env, env, t_step, t_end, reference):
+    """Overshoot beyond reference after a step, in dB (0.0 when overdamped).
 
-    The step direction is taken from the largest deviation from final in the
-    window, which a stable loop makes the initial jump. After that point,
-    once env has crossed final, the largest excursion on the far side counts.
+    The step direction is taken from the largest deviation from reference in
+    the window, which a stable loop makes the initial jump. After that point,
+    once env has crossed reference, the largest excursion on the far side
+    counts.
     """
     _, values = _window(t_env, env, t_step, t_end)
-    error = _error_db(values, final)
+    error = _error_db(values, reference)
     error[~np.isfinite(error)] = -1e3
     start = int(np.argmax(np.abs(error)))
     direction = np.sign(error[start])
@@ -151,27 +162,27 @@ def overshoot_db(t_env, env, t_step, t_end, final):
     return float(max(0.0, np.max(-direction * tail)))
 
 
-def startup_time(t_env, env, t_start, final, tol_db=1.0):
-    """Time from t_start until env enters and stays within tol_db of final.
+def startup_time(t_env, env, t_start, t_end, reference, tol_db=1.0, hold=5e-6):
+    """Time from t_start until env enters and stays within tol_db of reference.
 
-    Same lower-bound rule as settling_time, with the end of the data as t_end.
+    Same rules as settling_time: an independent reference, and Unsettled
+    when the window ends before the envelope has held the band for hold.
     """
-    t_env = np.asarray(t_env, dtype=float)
-    return settling_time(t_env, env, t_start, t_env[-1], final, tol_db)
+    return settling_time(t_env, env, t_start, t_end, reference, tol_db, hold)
 
 
-def time_constant(t_env, env, t_step, t_end, final):
+def time_constant(t_env, env, t_step, t_end, reference):
     """Time for the dB error after a step to fall to 1/e of its peak.
 
     The peak is the largest error within TAU_ONSET_S of the step, so the
     jump that the step itself causes is the starting point. A loop that
-    has not come within 1/e by t_end returns t_end - t_step.
+    has not come within 1/e by t_end raises Unsettled.
     """
     t_env = np.asarray(t_env, dtype=float)
     env = np.asarray(env, dtype=float)
     if t_env.size == 0 or t_env.size != env.size:
         raise ValueError("envelope is empty or its arrays differ in length")
-    if final <= 0 or np.any(env <= 0):
+    if reference <= 0 or np.any(env <= 0):
         raise ValueError("amplitudes must be positive")
     if not t_step < t_end:
         raise ValueError("t_end must follow t_step")
@@ -180,14 +191,14 @@ def time_constant(t_env, env, t_step, t_end, final):
     if not np.any(window):
         raise ValueError("no envelope samples after the step")
     times = t_env[window]
-    error = np.abs(20 * np.log10(env[window] / final))
+    error = np.abs(20 * np.log10(env[window] / reference))
 
     onset = times <= t_step + TAU_ONSET_S
     peak_index = int(np.argmax(np.where(onset, error, -1.0)))
     target = error[peak_index] / math.e
     after = np.nonzero(error[peak_index:] <= target)[0]
     if after.size == 0:
-        return t_end - t_step
+        raise Unsettled("error still above 1/e of its peak at the end of the window")
 
     # linear crossing between the samples either side
     index = peak_index + after[0]
@@ -235,14 +246,30 @@ def bit_latency(t, dout, vth, edge_times, first_rising=True):
     return float(np.mean(delays))
 
 
-def decide_bits(t, dout, vth, t_first, period, count, latency):
-    """Sample dout at the bit centres shifted by the latency, as 0 and 1."""
+def decide_bits(t, dout, vth, t_first, period, count, latency, samples=9):
+    """Decide each bit from dout across the middle half of the bit.
+
+    The bit window is shifted by the latency. A bit whose samples all lie
+    above vth is 1, all below is 0, and a bit whose samples disagree is
+    UNDECIDED, which matches no expected bit.
+    """
     t = np.asarray(t, dtype=float)
-    instants = t_first + (np.arange(count) + 0.5) * period + latency
-    if instants[0] < t[0] or instants[-1] > t[-1]:
+    if samples < 2:
+        raise ValueError("at least two samples a bit")
+    offsets = period * (0.25 + 0.5 * np.arange(samples) / (samples - 1))
+    instants = t_first + latency + period * np.arange(count)[:, None] + offsets[None, :]
+    if instants.min() < t[0] or instants.max() > t[-1]:
         raise ValueError("sampling instants outside the data")
-    levels = np.interp(instants, t, np.asarray(dout, dtype=float))
-    return [int(level > vth) for level in levels]
+    high = np.interp(instants, t, np.asarray(dout, dtype=float)) > vth
+    decided = []
+    for row in high:
+        if row.all():
+            decided.append(1)
+        elif not row.any():
+            decided.append(0)
+        else:
+            decided.append(UNDECIDED)
+    return decided
 
 
 def count_correct(decided, expected):
@@ -258,6 +285,27 @@ def window_db(values):
     if values.size == 0 or np.any(~(values > 0)):
         raise ValueError("amplitudes must be positive")
     return float(20 * np.log10(values.max() / values.min()))
+
+
+def span(values):
+    """Largest minus smallest of a list of finite values."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise ValueError("need two or more finite values")
+    return float(values.max() - values.min())
+
+
+def drift(t, v, t_begin, t_end, span_s=1e-6):
+    """Change of v from t_begin to t_end, each a mean over span_s before it."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    means = []
+    for instant in (t_begin, t_end):
+        inside = (t >= instant - span_s) & (t <= instant)
+        if instant > t[-1] or not np.any(inside):
+            raise ValueError(f"no data before {instant:g}")
+        means.append(v[inside].mean())
+    return float(means[1] - means[0])
 
 
 # ------------------------------------------------------------------
@@ -330,6 +378,8 @@ def phase_margin(freq, T):
     """
     freq = np.asarray(freq, dtype=float)
     T = np.asarray(T, dtype=complex)
+    if not T.real[0] > 0:
+        raise ValueError("return ratio not positive at the lowest frequency, so not a negative-feedback loop")
     magnitude = np.abs(T)
     falls = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
     if len(falls) == 0:

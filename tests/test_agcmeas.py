@@ -110,9 +110,26 @@ def test_settling_time_tolerance():
     assert wide == pytest.approx(tau * math.log(1 / (10 ** (3 / 20) - 1)), abs=0.1e-6)
 
 
-def test_settling_time_unsettled_is_lower_bound():
+def test_settling_time_unsettled_fails():
     t, env = exponential(0.3, 2.0, 100e-6)
-    assert agcmeas.settling_time(t, env, 10e-6, 40e-6, 0.3) == pytest.approx(30e-6)
+    with pytest.raises(agcmeas.Unsettled):
+        agcmeas.settling_time(t, env, 10e-6, 40e-6, 0.3)
+
+
+def test_settling_time_needs_hold_before_window_end():
+    tau = 3e-6
+    t, env = exponential(0.3, 2.0, tau)
+    entry = 10e-6 + tau * math.log(1 / (10 ** (1 / 20) - 1))
+    assert agcmeas.settling_time(t, env, 10e-6, entry + 5.5e-6, 0.3) == pytest.approx(entry - 10e-6, abs=0.1e-6)
+    with pytest.raises(agcmeas.Unsettled):
+        agcmeas.settling_time(t, env, 10e-6, entry + 4.5e-6, 0.3)
+
+
+def test_settling_time_reference_not_the_final_value():
+    # settles exactly, but 2 dB away from the level before the step
+    t, env = exponential(0.3 * 10 ** (2 / 20), 1.0, 3e-6)
+    with pytest.raises(agcmeas.Unsettled):
+        agcmeas.settling_time(t, env, 10e-6, 60e-6, 0.3)
 
 
 def underdamped(final, start_ratio, sigma, omega, step=10e-6, end=60e-6):
@@ -149,7 +166,43 @@ def test_startup_time_of_rising_envelope():
     t = np.arange(0, 100e-6, 1 / CARRIER)
     env = np.where(t < 5e-6, 0.0, 0.3 * (1 - np.exp(-(t - 5e-6) / tau)))
     expected = 5e-6 + tau * math.log(1 / (1 - 10 ** (-1 / 20)))
-    assert agcmeas.startup_time(t, env, 0.0, 0.3) == pytest.approx(expected, abs=0.1e-6)
+    assert agcmeas.startup_time(t, env, 0.0, 80e-6, 0.3) == pytest.approx(expected, abs=0.1e-6)
+
+
+# ------------------------------------------------------------------
+# responses that must fail (first-circuit review cases)
+# ------------------------------------------------------------------
+
+def test_ringing_loop_fails_settling():
+    # 45 us ringing period, judged over the 25 us between two steps
+    sigma, omega = 2e4, 2 * math.pi / 45e-6
+    t, env = underdamped(0.3, 2.0, sigma, omega, step=135e-6, end=185e-6)
+    with pytest.raises(agcmeas.Unsettled):
+        agcmeas.settling_time(t, env, 135e-6, 160e-6, 0.3)
+    assert agcmeas.overshoot_db(t, env, 135e-6, 185e-6, 0.3) > 1.5
+
+
+def test_slow_loop_fails_settling():
+    t, env = exponential(0.3, 2.0, 50e-6, step=135e-6, end=185e-6)
+    with pytest.raises(agcmeas.Unsettled):
+        agcmeas.settling_time(t, env, 135e-6, 160e-6, 0.3)
+
+
+def test_clipped_burst_fails_acquisition():
+    # an output clipped at 1.3 Vpp for the whole burst, against a 0.43 Vpp level
+    ones = 100e-6 + (np.arange(0, 50, 2) + 0.5) * 1e-6
+    level = np.full_like(ones, 1.3)
+    with pytest.raises(agcmeas.Unsettled):
+        agcmeas.startup_time(ones, level, 100e-6, ones[-1], 0.43)
+
+
+def test_acquisition_after_window_fails():
+    # acquires at 120 us, window ends at 80 us
+    t = np.arange(0, 185e-6, 1 / CARRIER)
+    env = np.where(t < 120e-6, 1.3, 0.43)
+    with pytest.raises(agcmeas.Unsettled):
+        agcmeas.startup_time(t, env, 0.0, 80e-6, 0.43)
+    assert agcmeas.startup_time(t, env, 0.0, 185e-6, 0.43) == pytest.approx(120e-6, abs=0.2e-6)
 
 
 # ------------------------------------------------------------------
@@ -206,7 +259,35 @@ def test_decisions_follow_latency():
     bits = [1, 0, 1, 1, 0, 0]
     t, dout, _ = data_output(bits, 700e-9, 700e-9)
     assert agcmeas.decide_bits(t, dout, 0.6, 2e-6, BIT, len(bits), 700e-9) == bits
-    assert agcmeas.decide_bits(t, dout, 0.6, 2e-6, BIT, len(bits), 0.0) == [0, 1, 0, 1, 1, 0]
+    # without the latency every edge lands inside the sampled half
+    undecided = agcmeas.UNDECIDED
+    assert agcmeas.decide_bits(t, dout, 0.6, 2e-6, BIT, len(bits), 0.0) == [
+        undecided, undecided, undecided, 1, undecided, 0]
+
+
+def test_glitching_output_counts_errors():
+    # 200 ns of the wrong level inside every bit
+    bits = [1, 0, 1, 1, 0, 0, 0, 1, 1, 1, 1, 0, 1, 0]
+    t, dout, _ = data_output(bits, 150e-9, 150e-9)
+    glitch = np.zeros_like(t, dtype=bool)
+    for k in range(len(bits)):
+        start = 2e-6 + 150e-9 + k * BIT + 0.4 * BIT
+        glitch |= (t > start) & (t < start + 200e-9)
+    dout = np.where(glitch, 1.2 - dout, dout)
+    decided = agcmeas.decide_bits(t, dout, 0.6, 2e-6, BIT, len(bits), 150e-9)
+    assert decided == [agcmeas.UNDECIDED] * len(bits)
+    assert agcmeas.count_correct(decided, bits) == 0
+
+
+def test_glitch_outside_middle_half_is_ignored():
+    bits = [1, 0, 1, 1, 0, 0]
+    t, dout, _ = data_output(bits, 150e-9, 150e-9)
+    glitch = np.zeros_like(t, dtype=bool)
+    for k in range(len(bits)):
+        start = 2e-6 + 150e-9 + k * BIT + 0.05 * BIT
+        glitch |= (t > start) & (t < start + 150e-9)
+    dout = np.where(glitch, 1.2 - dout, dout)
+    assert agcmeas.decide_bits(t, dout, 0.6, 2e-6, BIT, len(bits), 150e-9) == bits
 
 
 def test_count_correct():
@@ -225,6 +306,26 @@ def test_window_db(values):
 def test_window_db_rejects(values):
     with pytest.raises(ValueError):
         agcmeas.window_db(values)
+
+
+@pytest.mark.parametrize("values", [[0.61, 0.25, 0.4], [0.25, 0.61], [0.4, 0.61, 0.25]])
+def test_span_both_orders(values):
+    assert agcmeas.span(values) == pytest.approx(0.36)
+
+
+@pytest.mark.parametrize("values", [[], [0.3], [0.3, float("nan")]])
+def test_span_rejects(values):
+    with pytest.raises(ValueError):
+        agcmeas.span(values)
+
+
+def test_drift_sign_and_size():
+    t = np.linspace(0, 100e-6, 20001)
+    rising = 0.4 + 2e3 * t
+    assert agcmeas.drift(t, rising, 80e-6, 100e-6) == pytest.approx(0.04, rel=0.01)
+    assert agcmeas.drift(t, 1 - rising, 80e-6, 100e-6) == pytest.approx(-0.04, rel=0.01)
+    with pytest.raises(ValueError):
+        agcmeas.drift(t, rising, 80e-6, 120e-6)
 
 
 # ------------------------------------------------------------------
@@ -310,6 +411,14 @@ def test_phase_margin_two_pole(dc_gain, pole2):
     assert agcmeas.phase_margin(freq, T) == pytest.approx(expected, abs=0.3)
 
 
+def test_phase_margin_of_swapped_sign_fails():
+    freq = np.logspace(1, 9, 8 * 40 + 1)
+    T = two_pole(freq, 1000, 1e3, 2e6)
+    assert agcmeas.phase_margin(freq, T) > 45
+    with pytest.raises(ValueError):
+        agcmeas.phase_margin(freq, -T)
+
+
 def test_phase_margin_without_crossing():
     freq = np.logspace(1, 9, 81)
     with pytest.raises(ValueError):
@@ -341,9 +450,10 @@ def test_step_down_same_as_up():
     assert agcmeas.time_constant(t, env, STEP_TAU, 60e-6, FINAL_TAU) == pytest.approx(4e-6, rel=0.05)
 
 
-def test_unsettled_returns_window():
+def test_unsettled_time_constant_fails():
     t, env = response(100e-6, 6.0)
-    assert agcmeas.time_constant(t, env, STEP_TAU, 30e-6, FINAL_TAU) == pytest.approx(20e-6)
+    with pytest.raises(agcmeas.Unsettled):
+        agcmeas.time_constant(t, env, STEP_TAU, 30e-6, FINAL_TAU)
 
 
 def test_garbled_inputs_fail():
