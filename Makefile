@@ -8,15 +8,23 @@ override PDK := ihp-sg13g2
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 CELLS    := vga_input vga_stage hpf peak_det error_amp ask_demod bias_gen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+DRAWN    := hpf
+LAYOUTS  := $(DRAWN:%=build/gds/%.gds)
 
 export PDK PDK_ROOT
 
-.PHONY: help schematics netlists stimuli signoff test unit clean
+RECORDS   := signoff/records/records.toml
+CROSSINGS := ff_hot_low,ss_cold_high,ss_bcs,ff_wcs
+SHORT     := gain cmfb bias offset quiet
+
+.PHONY: help schematics netlists gds stimuli signoff test unit crossings ramps clean
 
 help:  ## list the targets
 	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 14
@@ -36,19 +44,35 @@ build/xschem/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "unresolved symbols in $@"; rm -f $@; exit 1; }
 
+gds: $(LAYOUTS)  ## GDS of the drawn cells under build/gds
+
+# Magic leaves EXTBlock out of an rppd, so extblock.py adds it from the pSD it writes
+build/gds/%.gds: cells/$$*/$$*.tcl cells/extblock.py
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+	$(KLAYOUT_PYTHON) cells/extblock.py $@
+
 stimuli: build/stim/channel_stimulus.spice build/stim/burst_stimulus.spice  ## PWL envelopes of the transient benches
 
 build/stim/%_stimulus.spice: benches/stimulus.py
 	@mkdir -p build/stim
 	$(PYTHON) $< $* > $@
 
-signoff: netlists stimuli  ## the main job: every configuration through signoff run
+signoff: netlists gds stimuli  ## the main job: every configuration through signoff run
 	@for c in $(CONFIGS); do signoff run $$c || exit $$?; done
 
 unit:  ## unit tests of the measurement module
 	$(PYTHON) -m pytest -q tests
 
 test: unit signoff  ## the unit tests and the whole sign-off run
+
+# records outside CI; their tables land in build/records/*/spec/table.md
+crossings: netlists stimuli  ## the short benches at the crossings outside the four corners
+	signoff sim $(RECORDS) $(SHORT) --corner $(CROSSINGS) --samples 0 -j 4 --out build/records/crossings
+
+ramps: netlists stimuli  ## the 2 mVpp channel on 10 us and 100 us supply ramps, tt and ss_hot
+	signoff sim $(RECORDS) ramp --corner tt,ss_hot -j 2 --out build/records/ramps
 
 clean:  ## remove build outputs
 	rm -rf build
