@@ -32,7 +32,7 @@ SIZES = {
 }
 
 
-def devices(sizes):
+def devices(sizes, wires):
     pair_w, pair_l, pair_ng, pair_why = sizes["pair"]
     tail_w, tail_l, tail_ng, tail_why = sizes["tail"]
     load_w, load_l, load_ng, load_why = sizes["load"]
@@ -66,11 +66,16 @@ def devices(sizes):
           "CMFB tail, 2 units"),
         R("R3", "SC1", "SC2", "0.5e-6", sizes["cmfb_degen"],
           "degenerates the CMFB pair, sets the CM loop crossover"),
-        CP("C1", "OUTP", "VSS", "5f", "output wire"),
-        CP("C2", "OUTN", "VSS", "5f", "output wire"),
-        CP("C3", "SP", "VSS", "3f", "source wire"),
-        CP("C4", "SN", "VSS", "3f", "source wire"),
-    ]
+    ] + wires
 
 
-DEVICES = devices(SIZES)
+# estimated wire loads, only while a cell is not drawn
+WIRES = [
+    CP("C1", "OUTP", "VSS", "5f", "output wire"),
+    CP("C2", "OUTN", "VSS", "5f", "output wire"),
+    CP("C3", "SP", "VSS", "3f", "source wire"),
+    CP("C4", "SN", "VSS", "3f", "source wire"),
+]
+
+
+DEVICES = devices(SIZES, [])
