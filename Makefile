@@ -15,7 +15,7 @@ CELLS    := vga_input vga_stage hpf peak_det error_amp ask_demod bias_gen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
-DRAWN    := hpf vga_stage
+DRAWN    := hpf vga_stage vga_input
 LAYOUTS  := $(DRAWN:%=build/gds/%.gds)
 
 export PDK PDK_ROOT

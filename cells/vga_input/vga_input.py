@@ -2,7 +2,7 @@
 # vga_input.py
 # Device list of the vga_input schematic
 # ------------------------------------------------------------------
-from vga_stage.vga_stage import PORTS, WIRES, devices  # noqa: F401
+from vga_stage.vga_stage import PORTS, devices  # noqa: F401
 
 TITLE = "VGA input stage, large pair for offset"
 
@@ -18,4 +18,4 @@ SIZES = {
     "cmfb_degen": "300u",
 }
 
-DEVICES = devices(SIZES, WIRES)
+DEVICES = devices(SIZES, [])
