@@ -16,7 +16,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 export PDK PDK_ROOT
 
-.PHONY: help schematics netlists stimuli signoff test unit clean
+.PHONY: help schematics netlists stimuli signoff test unit im3_compare clean
 
 help:  ## list the targets
 	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 14
@@ -49,6 +49,23 @@ unit:  ## unit tests of the measurement module
 	$(PYTHON) -m pytest -q tests
 
 test: unit signoff  ## the unit tests and the whole sign-off run
+
+# The variant is built in a copy of the project, and both im3 runs go in
+# parallel, one ngspice each.
+COMPARE := build/im3_compare
+
+im3_compare: netlists stimuli  ## im3 bench at tt with and without the cancelling pair
+	rm -rf $(COMPARE)
+	mkdir -p $(COMPARE)/no_cancel
+	rsync -a --exclude build --exclude .git ./ $(COMPARE)/no_cancel/
+	cd $(COMPARE)/no_cancel && patch -p1 < benches/variants/no_cancel.patch \
+	  && $(MAKE) --no-print-directory schematics netlists stimuli
+	signoff sim signoff/agc_channel.toml im3 --corner tt -j 1 --out $(COMPARE)/product & \
+	  product=$$!; \
+	  (cd $(COMPARE)/no_cancel && signoff sim signoff/agc_channel.toml im3 --corner tt -j 1 --out build/run); \
+	  wait $$product
+	$(PYTHON) benches/im3_compare.py $(COMPARE)/product/spec/im3/tt/post.log \
+	  $(COMPARE)/no_cancel/build/run/spec/im3/tt/post.log $(COMPARE)/im3_compare.txt
 
 clean:  ## remove build outputs
 	rm -rf build

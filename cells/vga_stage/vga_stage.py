@@ -44,10 +44,12 @@ def devices(sizes):
         N("M4", "SN", "NB", "VSS", tail_w, tail_l, tail_ng, tail_why),
         N("M5", "SP", "VG", "SN", "8u", "1u", 2,
           "main triode, Gs over 4 gm at VG top at ss_hot"),
-        N("M6", "SP", "VGC", "SX", "4u", "1u", 1,
-          "cancelling pair, low overdrive, expands as M1 compresses"),
-        N("M7", "SX", "VGC", "SN", "4u", "1u", 1,
-          "cancelling pair, second half"),
+        N("M6", "SP", "VGC", "SX", "2u", "2u", 1,
+          "cancelling pair in strong inversion, its compression nulls "
+          "the expansion of M5 below threshold"),
+        N("M7", "SX", "VGC", "SN", "2u", "2u", 1,
+          "cancelling pair, second half, 2u/4u in series sets a1 near 1 "
+          "with M5 off"),
         P("M8", "OUTP", "cmfb", "VDD", load_w, load_l, load_ng, load_why),
         P("M9", "OUTN", "cmfb", "VDD", load_w, load_l, load_ng, load_why),
         R("R1", "OUTP", "CM", "0.5e-6", sizes["rd_half"],
