@@ -23,8 +23,9 @@ export PDK PDK_ROOT
 RECORDS   := signoff/records/records.toml
 CROSSINGS := ff_hot_low,ss_cold_high,ss_bcs,ff_wcs
 SHORT     := gain cmfb bias offset quiet
+COMPARE   := build/im3_compare
 
-.PHONY: help schematics netlists gds stimuli signoff test unit crossings ramps clean
+.PHONY: help schematics netlists gds stimuli signoff test unit crossings ramps im3_compare clean
 
 help:  ## list the targets
 	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 14
@@ -73,6 +74,20 @@ crossings: netlists stimuli  ## the short benches at the crossings outside the f
 
 ramps: netlists stimuli  ## the 2 mVpp channel on 10 us and 100 us supply ramps, tt and ss_hot
 	signoff sim $(RECORDS) ramp --corner tt,ss_hot -j 2 --out build/records/ramps
+
+# the variant is built in a copy of the project; both runs use the schematics
+im3_compare: netlists stimuli  ## im3 bench at tt with and without the cancelling pair
+	rm -rf $(COMPARE)
+	mkdir -p $(COMPARE)/no_cancel
+	rsync -a --exclude build --exclude .git ./ $(COMPARE)/no_cancel/
+	cd $(COMPARE)/no_cancel && patch -p1 < benches/variants/no_cancel.patch \
+	  && $(MAKE) --no-print-directory schematics netlists stimuli
+	signoff sim signoff/agc_channel.toml im3 --corner tt --schematic -j 1 --out $(COMPARE)/product & \
+	  product=$$!; \
+	  (cd $(COMPARE)/no_cancel && signoff sim signoff/agc_channel.toml im3 --corner tt --schematic -j 1 --out build/run); \
+	  wait $$product
+	$(PYTHON) benches/im3_compare.py $(COMPARE)/product/spec/im3/tt/post.log \
+	  $(COMPARE)/no_cancel/build/run/spec/im3/tt/post.log $(COMPARE)/im3_compare.txt
 
 clean:  ## remove build outputs
 	rm -rf build

@@ -95,7 +95,7 @@ set PAIR_W  3.0 ;  set PAIR_L  1.5
 set TAIL_W  2.0 ;  set TAIL_L  2.0
 set LOAD_W  1.5 ;  set LOAD_L  1.0
 set TRI_W   4.0 ;  set TRI_L   1.0
-set CAN_W   4.0 ;  set CAN_L   1.0
+set CAN_W   2.0 ;  set CAN_L   2.0
 set CMP_W   2.0 ;  set CMP_L   1.0
 set CMT_W   2.0 ;  set CMT_L   2.0
 set DIO_W   1.5 ;  set DIO_L   1.0
