@@ -2,10 +2,11 @@
 # schematic.py
 # Writes xschem schematics and symbols from device lists
 # ------------------------------------------------------------------
-"""Each cell keeps its devices in cells/CELL/CELL.py as a list of
-N, P, R, C and CP entries with the reason for each size. This module
-turns the list into cells/CELL/CELL.sch (devices on a grid, joined by
-net labels) and cells/CELL/CELL.sym (pins in port order).
+"""A cell that is not yet drawn keeps its devices in cells/CELL/CELL.py
+as a list of N, P, R, C and CP entries with the reason for each size.
+This module turns the list into cells/CELL/CELL.sch (devices on a grid,
+joined by net labels) and cells/CELL/CELL.sym (pins in port order).
+Drawn cells have no device list and are left alone.
 
     python3 cells/schematic.py            rewrite every cell
     python3 cells/schematic.py --check    fail if a written file differs
