@@ -77,7 +77,7 @@ C {lab_pin.sym} -200 20 0 1 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 200 20 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 360 20 0 1 {name=l8 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 0 0 0 1 {name=l9 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 0 170 0 1 {name=l10 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 0 170 0 0 {name=l10 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 0 230 0 1 {name=l11 sig_type=std_logic lab=SX}
 C {lab_pin.sym} -80 170 0 0 {name=l12 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 80 170 0 0 {name=l13 sig_type=std_logic lab=VSS}
