@@ -12,9 +12,9 @@ vcm   VCM 0 0.62
 ibn   VDD NB 2.5u
 xnb   NB NB 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 
-* gate drive at the top of VCTRL, as bias_gen gives it at tt
-vvg   VG  0 {0.695 * vdd}
-vvgc  VGC 0 {0.56 * vdd}
+* both triode gates at VDD, the top of the stage's own gain range
+vvg   VG  0 {vdd}
+vvgc  VGC 0 {vdd}
 
 * source: Rd/2 of the stage before, from VCM
 vsig  SIG 0 DC 0 AC 1
