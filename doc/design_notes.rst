@@ -227,3 +227,79 @@ that feed the peak detector, error amplifier and demodulator. That line
 had only device capacitance. bias_gen now decouples it to VDD with 0.5 pF
 and the IBIAS pin to VSS with 0.5 pF, and the bench runs through at
 ss_cold (burst acquisition 19.5 us).
+
+5.6 Figures that could not fail
+-------------------------------
+
+Settling, overshoot and acquisition were judged against the mean of the
+last 5 us of the window being judged, and a window that ended before the
+response settled reported its own length. Made-up responses (a 45 us
+ringing, a 50 us time constant, an output clipped for a whole burst, an
+acquisition at 120 us) all passed. Each is now judged against a level the
+response did not set (the regulated level before the first step, the
+same input at the end of the run, the level before an idle), must hold
+the 1 dB band for 5 us before its window ends, and otherwise prints no
+figure, so its row fails. The four cases are unit tests. The burst bench
+of the first circuit, rerun at tt on these rules, printed no acquisition
+figure, because VCTRL was still rising by 38 to 40 mV per 10 us at the
+end of a 60 us idle.
+
+5.7 Demodulator not quiet at code 000
+-------------------------------------
+
+With no input, 5 of 24 mismatch samples at tt held DOUT high for the
+whole 12 us window at code 000 (a scratch copy of the quiet bench). At
+the default code 100 none of 8 samples did. The quiet bench and its
+mismatch row run at code 100. Code 000 matters to the threshold search,
+which must skip it.
+
+6. Layout
+=========
+
+6.1 No EXTBlock on rppd
+-----------------------
+
+Magic writes rppd without its EXTBlock layer (111/0), so the kit's LVS
+saw no resistor in the hpf. cells/extblock.py copies every pSD shape that
+holds SalBlock onto EXTBlock after Magic writes the GDS, which is the
+resistor poly grown by 0.18 um, as Magic's own rule for that layer
+reads.
+
+6.2 Top metal rules at the hpf via stack
+----------------------------------------
+
+The first via stack from the resistor to the capacitor's top plate had a
+1 um TopMetal1 strip, under the 1.64 um minimum width and without the
+0.42 um enclosure of TopVia1. The strip and the Metal5 landing are now
+2.6 um wide.
+
+6.3 Load resistor beside a PMOS drain
+-------------------------------------
+
+In vga_stage the stub from a load resistor up to its output track ran
+0.05 um from the drain stub of the PMOS load above it. The load resistors
+now sit under the gate columns of the PMOS row, whose stubs rise instead
+of falling.
+
+6.4 Bandwidth lost to full-width tracks
+---------------------------------------
+
+Every net first ran on a metal3 track across the whole 80 um cell, so the
+extracted vga_stage carried 506 fF of wiring, with 24 fF between OUTP and
+OUTN, and the chain bandwidth fell from 21 to 13 MHz at ss_cold. Each
+track now runs only between its outermost vias (376 fF), and the chain
+bandwidth is 15.4 MHz at ss_hot with all three drawn cells extracted.
+
+6.5 Latch-up spacing in vga_input
+---------------------------------
+
+The upper half of the cross-quad lay more than 20 um from the substrate
+tie under the tails (LU.b). A second tie row runs between the two halves
+of the quad and joins VSS through the VSS column.
+
+6.6 Resistor segments taller than the load resistors
+----------------------------------------------------
+
+In vga_input the CMFB degeneration was first drawn in 30 um segments
+beside 25 um load resistors, so the segments ran into the PMOS tracks.
+It is now twelve segments of 25 um.
