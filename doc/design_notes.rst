@@ -287,8 +287,10 @@ of falling.
 Every net first ran on a metal3 track across the whole 80 um cell, so the
 extracted vga_stage carried 506 fF of wiring, with 24 fF between OUTP and
 OUTN, and the chain bandwidth fell from 21 to 13 MHz at ss_cold. Each
-track now runs only between its outermost vias (376 fF), and the chain
-bandwidth is 15.4 MHz at ss_hot with all three drawn cells extracted.
+track now runs only between its outermost vias (376 fF). With vga_input,
+vga_stage and hpf all extracted, the gain bench gives 14.7 MHz at ss_cold
+and 56.7 dB at ss_hot (signoff sim of the gain bench at the four
+corners).
 
 6.5 Latch-up spacing in vga_input
 ---------------------------------
