@@ -92,8 +92,8 @@ SIGNOFF OPEN, because every failing item stands there. The CI run took
 
 ## 3. Commands
 
-The main job builds the netlists and runs `signoff run` on every
-configuration in signoff/:
+The main job builds the netlists and the layouts and runs `signoff run`
+on every configuration in signoff/:
 
     make signoff
 
@@ -102,10 +102,18 @@ same sign-off run. CI calls it through `.ci/run`:
 
     make test
 
-`make` alone lists the targets. The project needs these tools on the
-PATH: ngspice, xschem, python3 with numpy and pytest, and the `signoff`
-command, which judges every row of the specification. Its last line is
-the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+`make` alone lists the targets. Three of them are records run outside CI,
+whose results are kept in doc/records.rst with the run that made them:
+`make crossings` (the short benches at the corners outside the signed-off
+four), `make ramps` (the 2 mVpp channel on 10 us and 100 us supply ramps)
+and `make im3_compare` (the im3 bench with and without the cancelling
+pair).
+
+The project needs these tools on the PATH: ngspice, xschem, Magic,
+python3 with numpy and pytest, a Python with the klayout module (taken
+from PYTHON_EXE), and the `signoff` command, which judges every row of
+the specification and runs DRC, LVS and extraction of the drawn cells. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item stands in signoff/pending with its reason.
 
 ## 4. Ports
@@ -130,10 +138,10 @@ The folders hold the following.
 
 | Folder     | Contents |
 |------------|----------|
-| cells/     | One folder per leaf cell: the device list with the reason for each size, and the xschem schematic and symbol written from it by cells/schematic.py |
+| cells/     | One folder per leaf cell with its xschem schematic and symbol, and for a drawn cell its Magic Tcl layout script. vga_input, vga_stage, hpf and ask_demod are drawn in xschem. bias_gen, peak_det and error_amp are still written from device lists by cells/schematic.py |
 | spice/     | Hand-written levels above the cells: vga_chain and agc_channel |
 | benches/   | ngspice decks, one per bench, and the post-processors of the transient benches |
 | measure/   | Envelope, settling, bit-decision, spectrum and loop-gain measurements used by the benches |
-| signoff/   | The sign-off configuration, the locked limits and the pending list |
+| signoff/   | The sign-off configurations (the channel, and one per drawn cell), the locked limits, the pending list, and the records configuration used outside CI |
 | tests/     | Unit tests, their inputs (cases/) and the planted faults (faults/) |
-| doc/       | Design review table and design notes |
+| doc/       | Design review, design notes, records, the layout plot script and plots |
