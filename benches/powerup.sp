@@ -51,8 +51,8 @@ meas tran hold_b_v find v(xb.xpeak.hold) at=100u
 let hold_10_mv = 1000*hold_a_v
 let hold_100_mv = 1000*hold_b_v
 
-* precharge ended: the onset source off for good, counted from the ramp
-* end, and VCTRL then; a source still on at the end counts as the window
+* precharge ended: the onset source off for good, counted from the ramp end
+* A source still on at the end of the run counts as the whole window.
 let window_us = 15
 let ona = (v(xa.xbias.fy) lt v(vdd_a) - 0.1) * time
 let onb = (v(xb.xbias.fy) lt v(vdd_b) - 0.1) * time
