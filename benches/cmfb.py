@@ -69,25 +69,31 @@ def subckt(netlist, name):
 
 
 def with_probe(lines, name):
-    """Move the load gates to cmfb_load and put the probe between the two nets."""
+    """Move the load gates to cmfb_load and put the probe between the two nets.
+
+    A load is a PMOS with its gate on cmfb and OUTP or OUTN on either of its
+    diffusions; an extracted cell has one such device for each drawn unit.
+    """
     out = []
-    moved = 0
+    sides = set()
     for line in lines:
         words = line.split()
         if words and words[0].lower() == '.subckt':
             words[1] = name + '_tian'
             line = ' '.join(words)
         elif (len(words) > 5 and words[0][0] in 'xX' and words[2] == 'cmfb'
-              and words[1] in ('OUTP', 'OUTN') and 'pmos' in words[5]):
-            words[2] = 'cmfb_load'
-            line = ' '.join(words)
-            moved += 1
+              and 'pmos' in words[5]):
+            outputs = {words[1], words[3]} & {'OUTP', 'OUTN'}
+            if outputs:
+                words[2] = 'cmfb_load'
+                line = ' '.join(words)
+                sides |= outputs
         elif words and words[0].lower() == '.ends':
             out.append('vprobe cmfb_load cmfb dc 0 ac {vac}')
             out.append('iprobe 0 cmfb_load dc 0 ac {iac}')
         out.append(line)
-    if moved != 2:
-        raise SystemExit('%s: found %d PMOS loads on cmfb, expected 2' % (name, moved))
+    if sides != {'OUTP', 'OUTN'}:
+        raise SystemExit('%s: PMOS loads on cmfb found for %s only' % (name, ' '.join(sorted(sides)) or 'no output'))
     return out
 
 
