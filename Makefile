@@ -86,8 +86,8 @@ im3_compare: netlists stimuli  ## im3 bench at tt with and without the cancellin
 	  product=$$!; \
 	  (cd $(COMPARE)/no_cancel && signoff sim signoff/agc_channel.toml im3 --corner tt --schematic -j 1 --out build/run); \
 	  wait $$product
-	$(PYTHON) benches/im3_compare.py $(COMPARE)/product/spec/im3/tt/post.log \
-	  $(COMPARE)/no_cancel/build/run/spec/im3/tt/post.log $(COMPARE)/im3_compare.txt
+	$(PYTHON) benches/im3_compare.py $(COMPARE)/product/spec/im3/tt/command.log \
+	  $(COMPARE)/no_cancel/build/run/spec/im3/tt/command.log $(COMPARE)/im3_compare.txt
 
 clean:  ## remove build outputs
 	rm -rf build

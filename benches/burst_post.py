@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------
 # burst_post.py
-# Figures of the burst bench from its waveforms
+# Figures of the burst bench from its leg waveforms
 # ------------------------------------------------------------------
 import os
 import sys
@@ -28,16 +28,13 @@ def missing(name, error):
     print(f"no figure {name}: {error}", file=sys.stderr)
 
 
-def main():
-    run = os.environ["SIGNOFF_DIR"]
-    names = [f"v(dif_{leg})" for leg in LEGS] + [f"v(vctrl_{leg})" for leg in LEGS]
-    data = m.read_wrdata(os.path.join(run, "burst.txt"), names)
-    time = data["time"]
-
+def figures(run):
     acquire = {}
     drifts = []
     for leg in LEGS:
-        t_env, env = m.envelope(time, data[f"v(dif_{leg})"], s.CARRIER_HZ)
+        data = m.read_wrdata(os.path.join(run, f"burst_{leg}.txt"), ["v(dif)", "v(vctrl)"])
+        time = data["time"]
+        t_env, env = m.envelope(time, data["v(dif)"], s.CARRIER_HZ)
 
         # reference: the ones at the end of the burst from power-up
         first = np.array(s.burst_ones(s.FIRST_S, s.IDLE_S))
@@ -47,7 +44,7 @@ def main():
         figure(f"out_{leg}_mvpp", reference * 1e3)
 
         # idle steady state before the judged burst
-        vctrl = data[f"v(vctrl_{leg})"]
+        vctrl = data["v(vctrl)"]
         drift = m.drift(time, vctrl, s.BURST_S - s.IDLE_CHECK_S, s.BURST_S)
         drifts.append(abs(drift))
         figure(f"vctrl_idle_{leg}_mv", np.interp(s.BURST_S, time, vctrl) * 1e3)
@@ -68,7 +65,3 @@ def main():
     figure("idle_drift_mv", max(drifts) * 1e3)
     if len(acquire) == len(LEGS):
         figure("acquire_us", max(acquire.values()) * 1e6)
-
-
-if __name__ == "__main__":
-    main()

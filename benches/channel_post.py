@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------
 # channel_post.py
-# Figures of the channel bench from its waveforms
+# Figures of the channel bench from its leg waveforms
 # ------------------------------------------------------------------
 import os
 import sys
@@ -36,14 +36,15 @@ def received(time, dout, vdd):
     return latency, m.count_correct(decided, s.PATTERN)
 
 
-def main():
-    run = os.environ["SIGNOFF_DIR"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    names = [f"v(dif_{leg})" for leg in LEGS] + ["v(dout_a)"] + [f"v(vctrl_{leg})" for leg in LEGS]
-    data = m.read_wrdata(os.path.join(run, "channel.txt"), names)
-    time = data["time"]
+def read_leg(run, leg):
+    """Time, differential output, DOUT and VCTRL of one leg's record."""
+    return m.read_wrdata(os.path.join(run, f"channel_{leg}.txt"), ["v(dif)", "v(dout)", "v(vctrl)"])
 
-    envelopes = {leg: m.envelope(time, data[f"v(dif_{leg})"], s.CARRIER_HZ) for leg in LEGS}
+
+def figures(run, vdd):
+    data = {leg: read_leg(run, leg) for leg in LEGS}
+
+    envelopes = {leg: m.envelope(data[leg]["time"], data[leg]["v(dif)"], s.CARRIER_HZ) for leg in LEGS}
 
     # settled levels before the steps, and the control voltage there
     before = {}
@@ -51,7 +52,7 @@ def main():
     for leg in LEGS:
         t_env, env = envelopes[leg]
         before[leg] = m.settled(t_env, env, s.STEP1_S, s.SETTLE_S)
-        vctrl[leg] = m.settled(time, data[f"v(vctrl_{leg})"], s.STEP1_S, s.SETTLE_S)
+        vctrl[leg] = m.settled(data[leg]["time"], data[leg]["v(vctrl)"], s.STEP1_S, s.SETTLE_S)
         figure(f"out_{leg}_mvpp", before[leg] * 1e3)
         figure(f"vctrl_{leg}_mv", vctrl[leg] * 1e3)
     figure("window_db", m.window_db(list(before.values())))
@@ -96,9 +97,6 @@ def main():
         figure("settle_code7_us", settle["c_135"] * 1e6)
 
     # ASK pattern at 2 mVpp
-    latency, correct = received(time, data["v(dout_a)"], vdd)
+    latency, correct = received(data["a"]["time"], data["a"]["v(dout)"], vdd)
     figure("latency_ns", latency * 1e9)
     figure("bits_correct", correct)
-
-if __name__ == "__main__":
-    main()

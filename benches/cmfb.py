@@ -18,10 +18,9 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..'))
 from measure.agcmeas import phase_margin, tian_loop_gain  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import legs  # noqa: E402
 
-PDK_ROOT = os.environ.get('PDK_ROOT', '/opt/pdk')
-PDK = 'ihp-sg13g2'
-OSDI = ['psp103.osdi', 'psp103_nqs.osdi', 'mosvar.osdi', 'r3_cmc.osdi']
 
 DECK = """Tian probe on the common-mode loop of {cell}
 .include {header}
@@ -122,12 +121,7 @@ def main():
         probed += with_probe(subckt(netlist, cell), cell) + ['']
     open(os.path.join(workdir, 'tian_cells.spice'), 'w').write('\n'.join(probed))
 
-    init = os.path.join(workdir, '.spiceinit')
-    if not os.path.exists(init):
-        osdi = os.path.join(PDK_ROOT, PDK, 'libs.tech/ngspice/osdi')
-        lines = ['set num_threads=1', 'set ng_nomodcheck']
-        lines += ['osdi %s/%s' % (osdi, name) for name in OSDI]
-        open(init, 'w').write('\n'.join(lines) + '\n')
+    legs.spiceinit(workdir)
 
     margins = {}
     for cell in ('vga_input', 'vga_stage'):
