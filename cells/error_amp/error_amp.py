@@ -43,11 +43,11 @@ DEVICES = [
 
     # Both boosts are referred to VREF by rppd dividers, so their thresholds
     # keep their place against the regulated level over temperature.
-    SECTION("Upward boost, VPK under 0.15 VREF"),
-    R("RF1", "VREF", "VFR", "0.5e-6", "1630e-6",
-      "top of the VREF divider, 850 kOhm, loads VREF by 1 %"),
-    R("RF2", "VFR", "VSS", "0.5e-6", "288e-6",
-      "bottom of the VREF divider, 150 kOhm"),
+    SECTION("Upward boost, VPK under 0.12 VREF"),
+    R("RF1", "VREF", "VFR", "0.5e-6", "1725e-6",
+      "top of the VREF divider, 880 kOhm, loads VREF by 1 %"),
+    R("RF2", "VFR", "VSS", "0.5e-6", "235e-6",
+      "bottom of the VREF divider, 120 kOhm"),
     P("MUT", "UTAIL", "PBIAS", "VDD", "2u", "4u", 2,
       "comparator tail 0.25 uA"),
     P("MUA", "UOUT", "VPK", "UTAIL", "4u", "2u", 2,
@@ -67,11 +67,11 @@ DEVICES = [
     P("MUPO", "VCTRL", "BSTP", "VDD", "2u", "1u", 1,
       "boost source, 0.5 uA or 50 mV/us"),
 
-    SECTION("Downward boost, VPK over 2.6 VREF"),
-    R("RD1", "VPK", "VPKD", "0.5e-6", "1180e-6",
-      "top of the VPK divider, 600 kOhm, part of the readout load"),
-    R("RD2", "VPKD", "VSS", "0.5e-6", "738e-6",
-      "bottom of the VPK divider, 375 kOhm"),
+    SECTION("Downward boost, VPK over 2.2 VREF"),
+    R("RD1", "VPK", "VPKD", "0.5e-6", "1045e-6",
+      "top of the VPK divider, 545 kOhm, part of the readout load"),
+    R("RD2", "VPKD", "VSS", "0.5e-6", "873e-6",
+      "bottom of the VPK divider, 455 kOhm"),
     P("MDT", "DTAIL", "PBIAS", "VDD", "2u", "4u", 2,
       "comparator tail 0.25 uA"),
     P("MDA", "DDIO", "VPKD", "DTAIL", "4u", "2u", 2,
