@@ -96,7 +96,8 @@ DEVICES = [
       "follower, keeps YB under the charge level between peaks"),
 
     # GA and GB idle at the pair's source node, so each is read by an NMOS
-    # whose source is a follower replica of that node.
+    # whose source is a follower replica of that node. GX then falls only to
+    # that replica, and a PMOS inverter reads it.
     SECTION("Carrier gate, an eighth of the held current"),
     N("MHGA", "GA", "HOLD", "VSS", "0.5u", "8u", 1,
       "threshold, 1/8 of MHA"),
@@ -120,10 +121,10 @@ DEVICES = [
       "pulls GX down while GB is high"),
     P("MGP", "GX", "PBIAS", "VDD", "2u", "2u", 2,
       "0.25 uA pull-up of GX"),
-    N("MGN", "EN", "GX", "VSS", "1u", "0.5u", 1,
-      "gate inverter"),
-    P("MGU", "EN", "PBIAS", "VDD", "4u", "2u", 4,
-      "0.5 uA pull-up of the release enable"),
+    P("MGI", "EN", "GX", "VDD", "1u", "0.5u", 1,
+      "gate inverter, PMOS because GX only falls to the replica source"),
+    N("MGD", "EN", "IB", "VSS", "1u", "8u", 2,
+      "0.5 uA pull-down of the release enable"),
 
     SECTION("Readout"),
     N("MR", "RDIO", "HOLD", "VSS", "3u", "8u", 1,
