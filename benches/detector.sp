@@ -20,7 +20,7 @@ Peak detector and error amplifier from the detector hpf
 * supply and references
 Vdd    vdd      0  PWL(0 0 1u {vdd})
 Ibias  vdd      ibias  PWL(0 0 1u 10u)
-Cibias ibias    0  1p
+Cibias ibias    0  10p
 Vref   vref_src 0  PWL(0 0 1u {vref})
 Rref   vref_src vref  10k
 
