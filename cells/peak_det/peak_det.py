@@ -30,9 +30,9 @@ DEVICES = [
     # other side's diode, so no standing current has to be removed.
     SECTION("Pair A, INP over INN"),
     N("MTA1", "SA1", "IB", "VSS", "6u", "8u", 12,
-      "tail 3 uA, linear to 10 dB over the regulated level"),
+      "tail 3 uA, room for over-levels above 2 VREF"),
     N("MTA2", "SA2", "IB", "VSS", "6u", "8u", 12,
-      "tail 3 uA, linear to 10 dB over the regulated level"),
+      "tail 3 uA, room for over-levels above 2 VREF"),
     N("MA1", "NA", "INP", "SA1", "2u", "0.5u", 1,
       "input, weak inversion for gm, small Cgs"),
     N("MA2Y", "YA", "INN", "SA2", "1u", "0.5u", 1,
@@ -50,9 +50,9 @@ DEVICES = [
 
     SECTION("Pair B, INN over INP"),
     N("MTB1", "SB1", "IB", "VSS", "6u", "8u", 12,
-      "tail 3 uA, linear to 10 dB over the regulated level"),
+      "tail 3 uA, room for over-levels above 2 VREF"),
     N("MTB2", "SB2", "IB", "VSS", "6u", "8u", 12,
-      "tail 3 uA, linear to 10 dB over the regulated level"),
+      "tail 3 uA, room for over-levels above 2 VREF"),
     N("MB1", "NB", "INN", "SB1", "2u", "0.5u", 1,
       "input, weak inversion for gm, small Cgs"),
     N("MB2Y", "YB", "INP", "SB2", "1u", "0.5u", 1,
@@ -68,11 +68,14 @@ DEVICES = [
     P("MXGB", "GB", "NB", "VDD", "1u", "2u", 1,
       "half copy against MB2G"),
 
+    # YA and YB never fall below the pair's source node, about 0.3 V, from
+    # where a bare charge diode leaks into an empty hold capacitor. The charge
+    # path therefore passes through a switch held by the carrier gate.
     SECTION("Hold"),
     N("MHA", "YA", "HOLD", "VSS", "4u", "8u", 1,
-      "held current, long L against DIBL, narrow to lift HOLD above the idle leak of MCA"),
+      "held current, long L against DIBL"),
     N("MHB", "YB", "HOLD", "VSS", "4u", "8u", 1,
-      "held current, long L against DIBL, narrow to lift HOLD above the idle leak of MCB"),
+      "held current, long L against DIBL"),
     N("MCA", "YA", "YA", "CHG", "0.5u", "0.5u", 1,
       "one-way charge path, minimum size"),
     N("MCB", "YB", "YB", "CHG", "0.5u", "0.5u", 1,
@@ -82,9 +85,6 @@ DEVICES = [
     C("CH", "HOLD", "VSS", "36e-6", "36e-6",
       "hold cap 2 pF"),
 
-    # YA and YB never fall below the pair's source node, about 0.3 V, from
-    # where a bare charge diode leaks into an empty hold capacitor. The charge
-    # path therefore passes through a switch held by the carrier gate.
     SECTION("Clamp of the hold nodes"),
     P("MFB", "CLAMP", "PBIAS", "VDD", "1u", "2u", 1,
       "clamp shifter bias 125 nA"),
@@ -128,7 +128,7 @@ DEVICES = [
 
     SECTION("Readout"),
     N("MR", "RDIO", "HOLD", "VSS", "3u", "8u", 1,
-      "readout copy of MHA, ratio 3/4, regulates near 300 mVpp"),
+      "readout copy of MHA, ratio 3/4, sets the regulated level"),
     P("MPR", "RDIO", "RDIO", "VDD", "4u", "1u", 1,
       "readout mirror"),
     P("MPO", "VPK", "RDIO", "VDD", "4u", "1u", 1,
@@ -162,7 +162,7 @@ DEVICES = [
     N("MS3", "HOLD", "OVER", "FAST", "0.5u", "0.5u", 1,
       "release switch, over-level"),
     N("MSS", "HOLD", "SLOWB", "VSS", "1u", "1u", 1,
-      "droop sink, about 3 mV/us"),
+      "droop sink, 1 to 3 mV/us on VPK"),
 
     # POR stays high until the bias current outweighs the pull-up, on any
     # supply ramp.
