@@ -3,7 +3,8 @@ Peak detector and error amplifier from the detector hpf
 * detector.sp
 * Detector floor, carrier gate and boost thresholds
 * ------------------------------------------------------------------
-.option method=gear reltol=1e-3 rshunt=1e12
+* reltol 1e-4 because some ff_cold samples stop on a timestep too small at 1e-3
+.option method=gear reltol=1e-4 rshunt=1e12
 
 .param vref   = 0.185
 .param fcar   = 6e6
@@ -33,10 +34,11 @@ Cvgc   vgc 0  100f
 * VCTRL held by the bench, so the error amplifier's current is read open loop
 Vctrl  vctrl 0  {vhold}
 
-* Stage 6 stand-in: 20 kOhm per side. The amplitude integrates VREF - VPK
-* for 5 us, so the held peak sits at the regulated level at every corner and
-* sample. Four zero bits follow, a 6 dB step down, a 6 dB step up from the
-* regulated level, and a 10 dB over-level as from a clipped chain.
+* Stage 6 stand-in: 20 kOhm per side. The amplitude (differential peak)
+* integrates VREF - VPK for 5 us, so the held peak sits at the regulated
+* level at every corner and sample. Four zero bits follow, a 6 dB step down,
+* a 6 dB step up from the regulated level, and a 10 dB over-level as from a
+* clipped chain.
 Cset   aset 0  1p
 .ic v(aset)=0.3
 Bset   0 aset  I = 2.5e-6 * (v(vref) - v(vpk)) * (time > {tcar}) * (time < {tfreeze})
@@ -102,6 +104,8 @@ let droop_mv_us = 1000 * (vpk_gap0 - vpk_gap1) / 3.8
 
 * carrier gate on a 6 dB step down
 meas tran vpk_reg  avg v(vpk)  from=26.5u to=28u
+meas tran amp_reg  avg v(amp)  from=26.5u to=28u
+let reg_mvpp = 2000 * amp_reg
 let fell = (time gt 28u) * (v(vpk) lt 0.75 * vpk_reg)
 let gate_us = 1e6 * (vecmin(time + 1 - fell) - 28u)
 let gate_open = gate_us lt 3
@@ -132,6 +136,7 @@ echo "floor_mv = $&floor_mv"
 echo "boost_margin_mv = $&boost_margin_mv"
 echo "iup_idle_na = $&iup_idle_na"
 echo "boost_idle = $&boost_idle"
+echo "reg_mvpp = $&reg_mvpp"
 echo "vpk_reg_mv = $&vpk_reg_mv"
 echo "droop_mv_us = $&droop_mv_us"
 echo "step_ratio = $&step_ratio"
