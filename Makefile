@@ -22,7 +22,7 @@ export PDK PDK_ROOT
 
 RECORDS   := signoff/records/records.toml
 CROSSINGS := ff_hot_low,ss_cold_high,ss_bcs,ff_wcs
-SHORT     := gain cmfb bias offset quiet
+SHORT     := gain cmfb bias offset quiet powerup detector loop
 COMPARE   := build/im3_compare
 
 .PHONY: help schematics netlists gds stimuli signoff test unit crossings ramps im3_compare clean

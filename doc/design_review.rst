@@ -137,3 +137,169 @@ The table lists every finding with its fix and the run that covers it.
        Bench cases with the lowest codes, and with all codes, holding
        DOUT high.
      - not built yet (listed as pending with the rule)
+
+3. Review of the first circuit
+==============================
+
+The first circuit, with every block as transistors and every binding row
+met on the schematic at the four corners, was reviewed by reading its
+netlists, benches and measurement code, by plots of its channel and burst
+waveforms, by made-up waveforms fed to the measurement code, and by short
+runs at tt, ss_hot and the crossing of ff at 1.08 V and 85 C. A second
+reading of the revised plan added R24 to R27. The table gives each failing
+case, the fix now in the design and the run or row that covers it. Rows
+named in the last column are in signoff/agc_channel.toml, and their
+figures are in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - With no carrier the integrator runs VCTRL to 1.08 V while the gain
+       stops rising near 0.5 V, so a burst after 250 us of idle stays
+       clipped for 80 us. The burst bench burst before the windup.
+     - high
+     - bias_gen clamps VCTRL one way where the converter's reference half
+       takes a sixth of its tail, 31 to 33 mV above the 1 dB point of the
+       gain at the worst corner. The error amplifier sinks a bounded
+       0.5 uA on an over-level above 2.2 VREF. The burst bench bursts from
+       power-up, idles 60 us, and judges the second burst only if VCTRL
+       moved less than 10 mV in the last 10 us of idle.
+     - burst bench, burst_acquire and burst_idle_steady
+   * - R12
+     - The VCTRL precharge and the hold clear were pulses coupled from VDD,
+       which last only on ramps faster than about 4 us.
+     - high
+     - The precharge starts once the core current, NB and the converter
+       current exist, and stops when the converter current reaches the
+       onset reference. The hold clear is a POR node pulled up by four
+       long PMOS against a 1 uA copy of IB, so it holds while the bias
+       current is absent.
+     - powerup bench (10 us and 100 us ramps), precharge_ramp_10us,
+       precharge_ramp_100us, precharge_level_10us; make ramps for the
+       whole channel
+   * - R13
+     - The converter followed the absolute threshold. At ff, 1.08 V,
+       85 C neither 2 nor 200 mVpp was regulated (839 and 1395 mVpp).
+     - high
+     - The converter is a weak-inversion pair that compares VCTRL with a
+       tap at 0.65 VDD of an rppd divider, so the law depends on the
+       thermal voltage and ratios. A channel run at that crossing
+       regulated with a 1.25 dB window.
+     - make crossings; channel bench at the crossing, recorded in
+       doc/records.rst
+   * - R14
+     - With no carrier VPK sat at 0.07 to 0.13 V against VREF 0.185 V,
+       because half the standing current stayed and the clamp trickled.
+     - high
+     - The rectifier is two degenerated pairs whose drain currents are
+       subtracted from half copies of the other side, so no standing
+       current is left, and the hold is charged through a switch that the
+       carrier gate drives.
+     - detector bench, detector_floor and detector_boost_idle (50
+       samples at ss_hot)
+   * - R15
+     - The cancelling pair, a series triode pair with its gates at DC, had
+       no cubic term of the opposite sign and added compression.
+     - high
+     - The pair is 2u/2u in series and driven into strong inversion, where
+       its compression cancels the expansion of the main triode below
+       threshold. A one-stage a3/a1 sweep at the settled points of 2, 20
+       and 200 mVpp, at tt and ff_cold, chose it. With the gate drive that
+       bias_gen gives now, the 200 mVpp point stays limited by the main
+       triode's leakage.
+     - a3_sweep bench; im3 bench with the gain held; make im3_compare
+   * - R16
+     - The carrier gate used a fixed 0.5 uA threshold against a copy that
+       peaks near 0.78 uA after a 6 dB step down at ff_cold, with about
+       16 % copy mismatch.
+     - medium
+     - Each gate node compares a half copy of one input with the other
+       half plus about 1/16 of the held current and 0.25 uA, read by a
+       replica-referred NMOS and a PMOS inverter.
+     - detector bench, detector_gate (ff_cold and ss_hot)
+   * - R17
+     - Settling, overshoot and burst acquisition were judged against the
+       last 5 us of the window being judged.
+     - high
+     - Judged against the level before the first step, the same input at
+       the end of the run, or the level before the idle. A response must
+       hold the 1 dB band for 5 us before its window ends, or no figure is
+       printed.
+     - unit tests of a ringing, a slow and a clipped response
+   * - R18
+     - An unsettled start-up window reported its own length, and the
+       margin before the pattern was judged by no row.
+     - high
+     - An unsettled window prints no figure. The margin is a row.
+     - unit test of a 120 us acquisition; acquire_margin
+   * - R19
+     - With VCTRL stuck at its top every loop row passed.
+     - high
+     - The settled VCTRL of each leg is printed and the span from 2 to
+       200 mVpp is a row, on the channel bench and on a short loop bench.
+       A planted fault ties the peak detector's readout gate to VSS.
+     - vctrl_span, loop_alive, fault vpk_held_low
+   * - R20
+     - A sign-swapped loop read 245.6 degrees of phase margin.
+     - medium
+     - A return ratio that is not positive at the lowest frequency is an
+       error.
+     - unit test with a swapped sign
+   * - R21
+     - One DOUT sample a bit, so 200 ns of the wrong level in every bit
+       still gave 32 correct bits.
+     - medium
+     - Nine samples across the middle half of each bit. A bit whose
+       samples disagree matches nothing.
+     - unit test with glitches
+   * - R22
+     - The bias start-up row needed only NB above 0.15 V at a 200 ns step.
+     - medium
+     - The fast and slow ramps must agree on NB, NB has its own window,
+       and the step is 10 ns.
+     - bias bench, bias_startup
+   * - R23
+     - The leaf schematics were written by a program as a grid of devices
+       joined by labels.
+     - medium (style)
+     - vga_input, vga_stage, hpf and ask_demod are drawn in xschem, and
+       their netlists matched the generated ones device by device once.
+       bias_gen, peak_det and error_amp are still generated.
+     - listed in signoff/pending for the three generated cells
+   * - R24
+     - A boost threshold set by a thermal-voltage current ratio cannot
+       both stay off on a 6 dB step down at -40 C and engage on the idle
+       error at 85 C.
+     - high
+     - The up-boost compares VPK with 0.12 VREF from an rppd divider.
+     - detector_boost_step (ss_cold and ff_cold), detector_boost_idle
+       (ss_hot)
+   * - R25
+     - Triodes gated from the stage inputs compress in strong inversion
+       and set a gain floor above what 200 mVpp needs at ff_cold.
+     - high
+     - Not used. The element was chosen by the one-stage sweep, and its
+       sign measured at each point.
+     - a3_sweep bench, design notes
+   * - R26
+     - With the loop closed the peak detector follows the tones' beat, so
+       the two-tone figure is the loop's cross-modulation.
+     - medium
+     - The im3 row is judged with VCTRL held at the settled value, and the
+       loop-closed figure is printed beside it.
+     - im3 bench, im3_dbc and im3_loop_dbc
+   * - R27
+     - The new benches add 25 to 30 % of whole-channel transient to a
+       28-minute CI.
+     - medium
+     - Single-leg decks for mismatch and ramps, the ramps of the whole
+       channel as a make target, and each leg of a whole-channel bench in
+       its own ngspice run.
+     - CI time and the CPU time of each bench in the README
