@@ -173,14 +173,13 @@ sink of 30u gave 0.9 dB but a level of 520 mVpp.
 4.6 Detector floor at small signals
 -----------------------------------
 
-With no carrier the peak detector settles at VPK of 0.07 to 0.13 V over
-the corners, because the clamp that keeps the summing node near the hold
-node also trickles current into the hold capacitor. At ss_hot VPK does
-not rise above this floor until about 300 mVpp. During power-up the error
-amplifier therefore sees only about 55 mV of error, below its boost
-threshold, and acquisition at ss_hot at 2 mVpp is slow. This is not
-fixed yet. The pattern of the channel bench starts at 88 us to keep
-20 us after the slowest acquisition.
+With no carrier the first peak detector settled at VPK of 0.07 to 0.13 V
+over the corners, because the clamp that keeps the summing node near the
+hold node also trickled current into the hold capacitor, and only half of
+the copied standing current was removed. During power-up the error
+amplifier saw only about 55 mV of error, below its boost threshold, and
+acquisition at ss_hot took about 60 us. The rectifier was rebuilt (notes
+7.1 to 7.3), and VPK with no carrier is now under 1 mV at every corner.
 
 5. Benches and tools
 ====================
@@ -305,3 +304,100 @@ of the quad and joins VSS through the VSS column.
 In vga_input the CMFB degeneration was first drawn in 30 um segments
 beside 25 um load resistors, so the segments ran into the PMOS tracks.
 It is now twelve segments of 25 um.
+
+7. Second circuit
+=================
+
+The notes below come from the block benches and channel runs made while
+the review of the first circuit was answered, on schematics unless a
+layout is named.
+
+7.1 Dead zone once the standing current was removed
+---------------------------------------------------
+
+Removing the whole standing current of the old rectifier left its
+mismatch as a dead zone, so a 6 dB step down could leave the held peak
+short. Each half is now a degenerated pair whose drain current is
+subtracted from a half copy of the other side's diode, which leaves no
+standing current to remove.
+
+7.2 Release switch that leaked
+------------------------------
+
+The gate nodes of the carrier comparator cannot fall below the source of
+their pair, so the NMOS release switch that they drove leaked. They are
+now read by NMOS devices whose sources sit on follower replicas, and a
+PMOS inverter drives the enable.
+
+7.3 Trickle into an empty hold
+------------------------------
+
+From the floor of the hold node of each pair, a bare diode still charged
+an empty hold capacitor. Two diodes in series stopped it but left the
+hold at 0.2 V at ss_cold for lack of headroom. The charge path now runs
+through a switch that the carrier gate drives.
+
+7.4 Power-up clear that never ended
+-----------------------------------
+
+The level POR of the peak detector first used two long PMOS pull-ups,
+which beat the 0.5 uA sink at ff_cold and cleared the hold for good. Four
+in series against a 1 uA copy of IB release it within 2 us of IB at
+every corner.
+
+7.5 Carrier gate open at idle
+-----------------------------
+
+With a 70 nA margin, samples with a large gate offset opened the gate
+with no carrier. The margin is 0.25 uA. In one of about 120 samples at
+ff_cold the gate still opened during zero bits and VPK drooped at
+40 mV/us (a detector run outside CI). No row covers the droop yet.
+
+7.6 Precharge floor at the 200 mVpp point
+-----------------------------------------
+
+With a 1:1 copy of the converter current, the level-decided precharge of
+bias_gen stayed on as a floor 3 to 26 mV under the 200 mVpp point and
+sourced 160 to 500 nA into VCTRL there at ss_hot and ss_cold. A 4x copy
+put the floor so low that power-up was slow. A 2x copy leaves the floor
+33 to 73 mV under that point.
+
+7.7 Leakage of the VCTRL clamp
+------------------------------
+
+The clamp sink, with its gate at 7 mV, leaked 2.3 nA at tt and 74 nA at
+ff and 85 C, against tens of nA from the error amplifier. Its source now
+sits on a diode biased at 0.25 uA, so the sink is off by a reverse Vgs,
+and the load on VCTRL is 11 pA at tt and 0.6 nA at ff, 1.08 V, 85 C.
+
+7.8 Idle VCTRL above the gain's top at 85 C
+-------------------------------------------
+
+With the clamp threshold at a tenth of the converter tail, idle VCTRL sat
+86 mV above the point 1 dB under the maximum gain at 85 C. At a sixth it
+sits 31 to 33 mV above.
+
+7.9 Cancelling pair that compressed
+-----------------------------------
+
+The one-stage a3/a1 sweep showed why the first pair failed. At the
+200 mVpp point the stage expands (a3/a1 of +1.2 V^-2 at tt), because the
+main triode conducts below threshold there, and the old pair in weak or
+moderate inversion added to it. A 2u/4u pair driven into strong
+inversion compresses and cancels it (a3/a1 of -0.09 at tt when its gate
+sits 0.5 V above the main triode's gate, against +0.92 without the pair).
+With the gate drive that bias_gen gives now, the main triode's gate does
+not fall far enough below the source at 200 mVpp, and the held IM3 at
+that level is -30.3 dBc at tt (im3 bench, extracted core). A sweep with
+the gates driven from bench sources found the law that reaches the
+limit: VG from 0.1 V under the source upward at 1.55 V/V of VCTRL, and
+VGC a PTAT 0.5 V above VG. It is not yet in bias_gen.
+
+7.10 Stage gain row at the converter's top
+------------------------------------------
+
+The first stage bench drove VG at the top value that bias_gen gave at tt
+(0.695 VDD) at every corner, which gave 9.07 dB at ss_hot against the
+9.1 dB that 54 dB and the hpf's loss over six stages need. That value is
+bias_gen's and not the stage's, so the stage benches now drive both
+triode gates at VDD, and the whole chain's gain is judged by max_gain.
