@@ -15,6 +15,9 @@ Ibias  vdd ibias PWL(0 0 1u 10u)
 Cibias ibias 0 1p
 Vref   vref_src 0 PWL(0 0 1u {vref})
 Rref   vref_src vref 10k
+* the reference pin is decoupled on the board; bare, gear stops at the cold
+* corners with a timestep too small at this node during power-up
+Cvref  vref 0 10p
 
 * source: 1 kOhm per side, common mode from the channel's VCM
 Bsig   sig 0 V = v(amp) * sin(2 * 3.14159265358979 * fcar * time)

@@ -29,6 +29,7 @@ Ibias  vdd ibias PWL(0 0 1u 10u)
 Cibias ibias 0 1p
 Vref   vref_src 0 PWL(0 0 1u {{vref}})
 Rref   vref_src vref 10k
+Cvref  vref 0 10p
 
 Bsig   sig 0 V = {{vpp / 4}} * (sin(2 * 3.14159265358979 * f1 * time) + sin(2 * 3.14159265358979 * f2 * time))
 Ep     sp vcm sig 0 0.5

@@ -125,6 +125,8 @@ DEVICES = [
       "gate inverter, PMOS because GX only falls to the replica source"),
     N("MGD", "EN", "IB", "VSS", "1u", "8u", 2,
       "0.5 uA pull-down of the release enable"),
+    C("CEN", "EN", "VSS", "5.8e-6", "5.8e-6",
+      "50 fF, slows EN so a gate near its threshold cannot chatter at the carrier rate"),
 
     SECTION("Readout"),
     N("MR", "RDIO", "HOLD", "VSS", "3u", "8u", 1,
