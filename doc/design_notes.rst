@@ -241,7 +241,10 @@ the 1 dB band for 5 us before its window ends, and otherwise prints no
 figure, so its row fails. The four cases are unit tests. The burst bench
 of the first circuit, rerun at tt on these rules, printed no acquisition
 figure, because VCTRL was still rising by 38 to 40 mV per 10 us at the
-end of a 60 us idle.
+end of a 60 us idle. With the clamp of note 7.8 and the up-boost of the
+second circuit, VCTRL still rose by 32 to 65 mV in the last 10 us of a
+60 us idle at tt, ss_hot and ss_cold, so the idle before the judged burst
+is now 120 us.
 
 5.7 Demodulator not quiet at code 000
 -------------------------------------
@@ -387,8 +390,10 @@ moderate inversion added to it. A 2u/4u pair driven into strong
 inversion compresses and cancels it (a3/a1 of -0.09 at tt when its gate
 sits 0.5 V above the main triode's gate, against +0.92 without the pair).
 With the gate drive that bias_gen gives now, the main triode's gate does
-not fall far enough below the source at 200 mVpp, and the held IM3 at
-that level is -30.3 dBc at tt (im3 bench, extracted core). A sweep with
+not fall far enough below the source at 200 mVpp. The held IM3 at tt is
+-30.3 dBc at 200 mVpp with the first peak detector and -33.6 dBc worst
+(20 mVpp) with the second, both from the im3 bench with the core
+extracted. A sweep with
 the gates driven from bench sources found the law that reaches the
 limit: VG from 0.1 V under the source upward at 1.55 V/V of VCTRL, and
 VGC a PTAT 0.5 V above VG. It is not yet in bias_gen.
@@ -401,3 +406,28 @@ The first stage bench drove VG at the top value that bias_gen gave at tt
 9.1 dB that 54 dB and the hpf's loss over six stages need. That value is
 bias_gen's and not the stage's, so the stage benches now drive both
 triode gates at VDD, and the whole chain's gain is judged by max_gain.
+
+7.11 Carrier gate chattering at power-up
+----------------------------------------
+
+At ff_cold and ss_cold the channel bench stopped about 5 us after the
+ramp with a timestep too small at VREF, and with a larger pin capacitance
+on IBIAS at that node instead. The release enable EN of the peak detector
+toggled within 30 ns as the first carrier crossed the gate's threshold.
+A 50 fF capacitor on EN slows it, and a leg at ff_cold then ran through.
+The benches also decouple the reference pin with 10 pF, as a board
+would.
+
+7.12 Loop too slow at the flat top of the gain law
+--------------------------------------------------
+
+With the second peak detector the loop regulates near 810 mVpp at
+ss_hot against 580 mVpp at tt, so the 2 mVpp leg sits where the gain law
+flattens (about 24 dB/V). After a 6 dB step the error amplifier slews at
+its 50 nA output limit, and 25 us later the output is still 1.26 dB from
+the level before the step (channel bench at ss_hot). A 5:1 output mirror
+settled both steps at ss_hot in 13.4 and 12.9 us but overshot by 1.59 and
+2.87 dB at ff_cold at 200 mVpp, where the law is steepest. The 10:1
+mirror stays, and the row is pending. The lasting fix is a regulated
+level that moves less over the corners, or a transconductance scheduled
+with the gain.
