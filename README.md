@@ -29,6 +29,19 @@ INP/INN ->| VGA 1 |-->| VGA 2 |-->| VGA 3 |-->| HPF |-->| VGA 4 |-->| VGA 5 |-->
 
 ## 2. Results
 
+The CI run of commit f11f9ff (3421 s on eight cores, vga_input, vga_stage
+and hpf extracted, the other cells schematics) met at every corner the
+maximum gain (56.3 dB worst, ss_hot), bandwidth (14.4 MHz worst), the
+regulation window (0.23 dB worst), start-up (28.8 us worst), overshoot
+(1.14 dB worst, ff_cold), the 32 bits at every corner and the supply
+current (437 uA at tt). Step settling and burst acquisition miss at
+ss_hot, and two runs stopped on a timestep too small at the IBIAS pin.
+These stand in signoff/pending with their reasons, and its verdict was
+SIGNOFF FAIL because their pending rows were not matched as written then.
+Held two-tone IM3 at tt was -33.4 dBc (stretch row missed), -19.7 dBc with
+the loop closed. The table below is the first circuit's, from the
+schematic run of 7ef3690, and is kept until the next whole run.
+
 Every figure below comes from the schematic (xschem netlists of the
 leaf cells, with estimated wire loads), simulated by `signoff run
 signoff/agc_channel.toml` in the CI run of commit 7ef3690 on a clean
