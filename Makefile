@@ -13,8 +13,8 @@ MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 CELLS    := vga_input vga_stage hpf peak_det error_amp ask_demod bias_gen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-CONFIGS  := $(wildcard signoff/*.toml)
-CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+# the sign-off configurations, named one by one so that no stray copy is run
+CONFIGS  := signoff/agc_channel.toml signoff/vga_input.toml signoff/vga_stage.toml signoff/hpf.toml
 DRAWN    := hpf vga_stage vga_input
 LAYOUTS  := $(DRAWN:%=build/gds/%.gds)
 
@@ -61,7 +61,7 @@ build/stim/%_stimulus.spice: benches/stimulus.py
 	$(PYTHON) $< $* > $@
 
 signoff: netlists gds stimuli  ## the main job: every configuration through signoff run
-	@for c in $(CONFIGS); do signoff run $$c || exit $$?; done
+	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status
 
 unit:  ## unit tests of the measurement module
 	$(PYTHON) -m pytest -q tests
