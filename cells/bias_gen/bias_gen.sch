@@ -31,8 +31,9 @@ units at 5 uA} 690 -60 0 0 0.2 0.2 {}
 T {sets gm of the core, 1/Rs} 455 100 0 0 0.2 0.2 {}
 T {wire} 815 -110 0 0 0.2 0.2 {}
 T {0.5 pF, filters
-the reference pin} 1075 -60 0 0 0.2 0.2 {}
-T {IBIAS diode, 10 uA} 1250 -60 0 1 0.2 0.2 {}
+the reference pin} 1055 -60 0 0 0.2 0.2 {}
+T {IBIAS diode,
+10 uA} 1250 -60 0 1 0.2 0.2 {}
 T {half of IBIAS into
 the PMOS diode} 1490 -60 0 0 0.2 0.2 {}
 T {PMOS diode,
@@ -112,10 +113,10 @@ T {lower leg, 3 uA in the
 divider at 1.2 V} 3075 1190 0 0 0.2 0.2 {}
 C {iopin.sym} -100 -400 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -100 200 0 1 {name=p2 lab=VSS}
-C {ipin.sym} 1000 -200 0 0 {name=p3 lab=IBIAS}
+C {ipin.sym} 1000 -240 0 0 {name=p3 lab=IBIAS}
 C {ipin.sym} 360 720 0 0 {name=p4 lab=VCTRL}
 C {opin.sym} 3000 -240 0 0 {name=p5 lab=VCM}
-C {opin.sym} 880 -200 0 0 {name=p6 lab=NB}
+C {opin.sym} 860 -200 0 0 {name=p6 lab=NB}
 C {opin.sym} 2220 700 0 0 {name=p7 lab=VG}
 C {opin.sym} 2480 700 0 0 {name=p8 lab=VGC}
 C {opin.sym} 1920 -180 0 0 {name=p9 lab=IBPD}
@@ -130,7 +131,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 460 -100 0 1 {name=M2 w=16u l=2u ng=8 m=1 model=s
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 -100 0 0 {name=M1 w=4u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 440 170 0 0 {name=R1 w=0.5e-6 l=31u body=VSS model=rppd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cpara.sym} 800 -140 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1060 -110 0 0 {name=C5 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 -110 0 0 {name=C5 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -100 0 1 {name=M8 w=4u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 -100 0 0 {name=M9 w=2u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -300 0 1 {name=M10 w=4u l=2u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -235,8 +236,8 @@ N 20 200 220 200 {lab=VSS}
 N 220 200 440 200 {lab=VSS}
 N 440 200 680 200 {lab=VSS}
 N 680 200 800 200 {lab=VSS}
-N 800 200 1060 200 {lab=VSS}
-N 1060 200 1260 200 {lab=VSS}
+N 800 200 1040 200 {lab=VSS}
+N 1040 200 1260 200 {lab=VSS}
 N 1260 200 1480 200 {lab=VSS}
 N 1480 200 2580 200 {lab=VSS}
 N 2580 200 2720 200 {lab=VSS}
@@ -280,14 +281,14 @@ N 440 -30 440 140 {lab=rs}
 N 680 -100 680 -70 {lab=VSS}
 N 680 -70 680 200 {lab=VSS}
 N 680 -200 800 -200 {lab=NB}
-N 800 -200 880 -200 {lab=NB}
+N 800 -200 860 -200 {lab=NB}
 N 800 -200 800 -170 {lab=NB}
 N 800 -110 800 200 {lab=VSS}
-N 1000 -200 1060 -200 {lab=IBIAS}
-N 1060 -200 1260 -200 {lab=IBIAS}
-N 1060 -200 1060 -140 {lab=IBIAS}
-N 1060 -80 1060 200 {lab=VSS}
-N 1260 -200 1260 -160 {lab=IBIAS}
+N 1000 -240 1040 -240 {lab=IBIAS}
+N 1040 -240 1260 -240 {lab=IBIAS}
+N 1040 -240 1040 -140 {lab=IBIAS}
+N 1040 -80 1040 200 {lab=VSS}
+N 1260 -240 1260 -160 {lab=IBIAS}
 N 1260 -160 1260 -130 {lab=IBIAS}
 N 1260 -100 1260 -70 {lab=VSS}
 N 1260 -70 1260 200 {lab=VSS}
