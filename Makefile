@@ -25,13 +25,10 @@ CROSSINGS := ff_hot_low,ss_cold_high,ss_bcs,ff_wcs
 SHORT     := gain cmfb bias offset quiet powerup detector loop
 COMPARE   := build/im3_compare
 
-.PHONY: help schematics netlists gds stimuli signoff test unit crossings ramps im3_compare clean
+.PHONY: help netlists gds stimuli signoff test unit crossings ramps im3_compare clean
 
 help:  ## list the targets
 	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 14
-
-schematics:  ## rewrite the xschem schematics and symbols from the device lists
-	$(PYTHON) cells/schematic.py
 
 netlists: $(NETLISTS)  ## xschem netlists of the leaf cells under build/xschem
 
@@ -81,7 +78,7 @@ im3_compare: netlists stimuli  ## im3 bench at tt with and without the cancellin
 	mkdir -p $(COMPARE)/no_cancel
 	rsync -a --exclude build --exclude .git ./ $(COMPARE)/no_cancel/
 	cd $(COMPARE)/no_cancel && patch -p1 < benches/variants/no_cancel.patch \
-	  && $(MAKE) --no-print-directory schematics netlists stimuli
+	  && $(MAKE) --no-print-directory netlists stimuli
 	signoff sim signoff/agc_channel.toml im3 --corner tt --schematic -j 1 --out $(COMPARE)/product & \
 	  product=$$!; \
 	  (cd $(COMPARE)/no_cancel && signoff sim signoff/agc_channel.toml im3 --corner tt --schematic -j 1 --out build/run); \

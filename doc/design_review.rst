@@ -269,10 +269,10 @@ figures are in the README's results table.
      - The leaf schematics were written by a program as a grid of devices
        joined by labels.
      - medium (style)
-     - vga_input, vga_stage, hpf and ask_demod are drawn in xschem, and
-       their netlists matched the generated ones device by device once.
-       bias_gen, peak_det and error_amp are still generated.
-     - listed in signoff/pending for the three generated cells
+     - Every leaf cell is drawn in xschem, and each drawn netlist matched
+       the generated one device by device once. The generator and its
+       device lists are removed.
+     - none (no CI check judges a drawing)
    * - R24
      - A boost threshold set by a thermal-voltage current ratio cannot
        both stay off on a 6 dB step down at -40 C and engage on the idle

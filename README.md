@@ -151,7 +151,7 @@ The folders hold the following.
 
 | Folder     | Contents |
 |------------|----------|
-| cells/     | One folder per leaf cell with its xschem schematic and symbol, and for a drawn cell its Magic Tcl layout script. vga_input, vga_stage, hpf and ask_demod are drawn in xschem. bias_gen, peak_det and error_amp are still written from device lists by cells/schematic.py |
+| cells/     | One folder per leaf cell with its xschem schematic and symbol, and for a cell drawn in layout its Magic Tcl script (vga_input, vga_stage, hpf) |
 | spice/     | Hand-written levels above the cells: vga_chain and agc_channel |
 | benches/   | ngspice decks, one per bench, and the post-processors of the transient benches |
 | measure/   | Envelope, settling, bit-decision, spectrum and loop-gain measurements used by the benches |
