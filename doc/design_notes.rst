@@ -431,3 +431,48 @@ settled both steps at ss_hot in 13.4 and 12.9 us but overshot by 1.59 and
 mirror stays, and the row is pending. The lasting fix is a regulated
 level that moves less over the corners, or a transconductance scheduled
 with the gain.
+
+7.13 Regulated level brought down to the plan
+---------------------------------------------
+
+The transfer of the peak detector alone (a 6 MHz tone into the detector
+hpf, VPK read after 10 us at each amplitude) showed two causes of the
+high and spread level. The 300 kOhm degeneration put VREF at about
+0.5 Vpp at the detector input at tt and 0.63 Vpp at ss_hot. At ss_hot
+the 2u PMOS diodes left the input devices 0.15 V of drain-source
+voltage, so the rectifier compressed and its slope fell to 0.3 V/V
+against 0.44 V/V at tt. The degeneration is now 150e-6 long (76 kOhm)
+and the diodes and their copies four times wider, which gives 0.45 V
+of drain voltage at ss_hot. A sweep of the chain gain against VCTRL (AC at
+6 MHz, stages extracted) puts the 2 mVpp point at ss_hot on a slope of
+about 45 dB/V before and about 125 dB/V after. In the channel bench
+(signoff sim at each corner, VGA cells and hpf extracted) the level is 329 to 337 mVpp at tt, 408 to
+417 at ss_hot, 380 to 387 at ss_cold and 276 to 284 at ff_cold, and the
+slow step at ss_hot settles in 15.0 us (time constant 8.8 us). The
+overshoot after a step up at 200 mVpp, ff_cold, rose from 1.14 to
+1.33 dB, because the error amplifier there cuts the gain faster than the
+held peak releases.
+
+A degenerated error amplifier with 2 uA tails was tried with this level
+(0.53 uS at ss_hot against 0.61 uS, 0.73 against 0.98 at ff_cold). It
+settled the slow step at ss_hot in 16.5 us but overshot 1.95 dB at
+ff_cold, as its output no longer slews at 50 nA. The plain amplifier
+stays.
+
+7.14 Timestep too small at the demodulator's kick
+-------------------------------------------------
+
+Two runs of the last CI stopped with a timestep too small named at the
+IBIAS pin (the burst bench at tt, 171 us, and a detector mismatch sample
+at ff_cold, 15 us), both at the onset of a carrier. A rerun of that sample
+with every node saved showed the comparator node CP and the first
+inverter of the demodulator moving fastest at the stop, as DOUT switched.
+The kick capacitor C2 closes a loop from DOUT back to CP through the two
+output inverters, with a gain near 90 and no delay of its own, and gear
+integration shrank its step to 6e-21 s. A 20 kOhm rppd in series with C2
+bounds that loop to a few nanoseconds, and the sample then ran through
+with gear. Trapezoidal integration also ran through, but the benches
+keep gear. The earlier stops at the VREF pin and the PMOS mirror line
+(notes 5.3, 5.5 and 7.11) may have had the same cause. They were treated
+by pin capacitors and were not rerun without them.
+

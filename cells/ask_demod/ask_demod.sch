@@ -67,9 +67,12 @@ T {drives one standard-cell
 gate and C2} 2420 130 0 0 0.2 0.2 {}
 T {Cp, about 0.5 pF for a
 latency of 100 to 200 ns} 1915 250 0 0 0.2 0.2 {}
+T {20 kOhm, slows the kick
+to a few ns so the loop
+through C2 stays tame} 2530 -70 0 0 0.2 0.2 {}
 T {about 0.15 pF, kicks CP
 past the trip so carrier
-ripple cannot glitch DOUT} 2600 -20 0 0 0.2 0.2 {}
+ripple cannot glitch DOUT} 2530 40 0 0 0.2 0.2 {}
 C {iopin.sym} -1100 -400 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -1100 440 0 1 {name=p2 lab=VSS}
 C {ipin.sym} -1100 -200 0 0 {name=p3 lab=INP}
@@ -107,7 +110,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2130 80 0 0 {name=M22 w=0.5u l=0.5u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_pmos.sym} 2380 -250 0 0 {name=M23 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2380 80 0 0 {name=M24 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1900 200 0 0 {name=C1 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2500 0 0 0 {name=C2 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2500 60 0 0 {name=C2 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2500 -50 0 0 {name=RK w=0.5e-6 l=40e-6 body=VSS model=rppd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -780 -180 0 0 {name=l1 sig_type=std_logic lab=DA2}
 C {lab_pin.sym} -300 -210 0 1 {name=l2 sig_type=std_logic lab=DA1}
 C {lab_pin.sym} 180 -250 0 1 {name=l3 sig_type=std_logic lab=DA2}
@@ -145,7 +149,8 @@ C {lab_pin.sym} 1740 80 0 1 {name=l34 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700 160 0 1 {name=l35 sig_type=std_logic lab=S3}
 C {lab_pin.sym} 1630 240 0 0 {name=l36 sig_type=std_logic lab=C2}
 C {lab_pin.sym} 2250 -120 0 1 {name=l37 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 2500 60 0 1 {name=l38 sig_type=std_logic lab=CP}
+C {lab_pin.sym} 2500 120 0 1 {name=l38 sig_type=std_logic lab=CP}
+C {lab_pin.sym} 2500 0 0 1 {name=l60 sig_type=std_logic lab=KICK}
 N -1100 -400 -700 -400 {lab=VDD}
 N -700 -400 -500 -400 {lab=VDD}
 N -500 -400 -100 -400 {lab=VDD}
@@ -308,7 +313,9 @@ N 2400 -220 2400 -85 {lab=DOUT}
 N 2400 -85 2400 50 {lab=DOUT}
 N 2400 -85 2500 -85 {lab=DOUT}
 N 2500 -85 2600 -85 {lab=DOUT}
-N 2500 -85 2500 -30 {lab=DOUT}
+N 2500 -85 2500 -80 {lab=DOUT}
+N 2500 -20 2500 0 {lab=KICK}
+N 2500 0 2500 30 {lab=KICK}
 N 2400 80 2400 110 {lab=VSS}
 N 2400 110 2400 440 {lab=VSS}
-N 2500 30 2500 60 {lab=CP}
+N 2500 90 2500 120 {lab=CP}

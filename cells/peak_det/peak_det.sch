@@ -73,8 +73,8 @@ T {Pair A, INP over INN} -1040 -590 0 0 0.3 0.3 {}
 T {Each pair subtracts the drain current of one side from a copy
 of the other side's diode, so no standing current has to be removed.} -1040 -555 0 0 0.2 0.2 {}
 T {diode of the INP side,
-L for matching,
-small for speed} -970 -342 0 1 0.2 0.2 {}
+wide, keeps the input
+out of triode at 1.08 V} -970 -342 0 1 0.2 0.2 {}
 T {half copy
 against MA2Y} -730 -342 0 0 0.2 0.2 {}
 T {half copy
@@ -86,7 +86,7 @@ input, into the
 hold node} -690 -60 0 0 0.2 0.2 {}
 T {half of the INN input,
 into the carrier gate} -510 -42 0 0 0.2 0.2 {}
-T {degeneration, sets Gm} -880 60 0 0 0.2 0.2 {hcenter=true}
+T {degeneration 76 kOhm, sets Gm} -880 60 0 0 0.2 0.2 {hcenter=true}
 T {tail 3 uA, room for
 over-levels above 2 VREF} -1000 300 0 1 0.2 0.2 {}
 T {tail 3 uA, room for
@@ -96,10 +96,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -720 280 0 1 {name=MTA2 w=6u l=8u ng=12 m=1 model
 C {sg13g2_pr/sg13_lv_nmos.sym} -980 -80 0 0 {name=MA1 w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -720 -80 0 1 {name=MA2Y w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -540 -80 0 0 {name=MA2G w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -880 100 3 1 {name=RSA w=0.5e-6 l=300e-6 body=VSS model=rppd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} -940 -380 0 1 {name=MDA w=2u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -760 -380 0 0 {name=MXYA w=1u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -540 -380 0 0 {name=MXGA w=1u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -880 100 3 1 {name=RSA w=0.5e-6 l=150e-6 body=VSS model=rppd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} -940 -380 0 1 {name=MDA w=8u l=2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -760 -380 0 0 {name=MXYA w=4u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -540 -380 0 0 {name=MXGA w=4u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -960 -230 0 0 {name=l2 sig_type=std_logic lab=NA}
 C {lab_pin.sym} -740 -230 0 1 {name=l3 sig_type=std_logic lab=YA}
 C {lab_pin.sym} -520 -230 0 1 {name=l4 sig_type=std_logic lab=GA}
@@ -156,8 +156,8 @@ N -740 310 -740 400 {lab=VSS}
 
 T {Pair B, INN over INP} -340 -590 0 0 0.3 0.3 {}
 T {diode of the INN side,
-L for matching,
-small for speed} -270 -342 0 1 0.2 0.2 {}
+wide, keeps the input
+out of triode at 1.08 V} -270 -342 0 1 0.2 0.2 {}
 T {half copy
 against MB2Y} -30 -342 0 0 0.2 0.2 {}
 T {half copy
@@ -169,7 +169,7 @@ input, into the
 hold node} 10 -60 0 0 0.2 0.2 {}
 T {half of the INP input,
 into the carrier gate} 190 -42 0 0 0.2 0.2 {}
-T {degeneration, sets Gm} -180 60 0 0 0.2 0.2 {hcenter=true}
+T {degeneration 76 kOhm, sets Gm} -180 60 0 0 0.2 0.2 {hcenter=true}
 T {tail 3 uA, room for
 over-levels above 2 VREF} -300 300 0 1 0.2 0.2 {}
 T {tail 3 uA, room for
@@ -179,10 +179,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -20 280 0 1 {name=MTB2 w=6u l=8u ng=12 m=1 model=
 C {sg13g2_pr/sg13_lv_nmos.sym} -280 -80 0 0 {name=MB1 w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -80 0 1 {name=MB2Y w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 -80 0 0 {name=MB2G w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} -180 100 3 1 {name=RSB w=0.5e-6 l=300e-6 body=VSS model=rppd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} -240 -380 0 1 {name=MDB w=2u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -60 -380 0 0 {name=MXYB w=1u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 -380 0 0 {name=MXGB w=1u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -180 100 3 1 {name=RSB w=0.5e-6 l=150e-6 body=VSS model=rppd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} -240 -380 0 1 {name=MDB w=8u l=2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -60 -380 0 0 {name=MXYB w=4u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -380 0 0 {name=MXGB w=4u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -260 -230 0 0 {name=l14 sig_type=std_logic lab=NB}
 C {lab_pin.sym} -40 -230 0 1 {name=l15 sig_type=std_logic lab=YB}
 C {lab_pin.sym} 180 -230 0 1 {name=l16 sig_type=std_logic lab=GB}
