@@ -23,7 +23,7 @@ X vdd amp_{leg} dif dout vctrl 0 0 vdd channel_leg
 .save v(dif) v(vctrl)
 
 .control
-tran 5n 220u 0 5n
+tran 5n 300u 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata burst_{leg}.txt v(dif) v(vctrl)

@@ -9,7 +9,7 @@ Peak detector and error amplifier from the detector hpf
 .param vref   = 0.185
 .param fcar   = 6e6
 .param rout   = 20k
-.param vhold  = 0.6
+.param vhold  = 0.7
 .param tcar   = 15u
 .param tfreeze = 20.5u
 .param tgap   = 21u
@@ -31,7 +31,9 @@ Xnb    vdd nb 0 0 sg13_lv_nmos w=248u l=2u ng=124 m=1
 Cvg    vg  0  100f
 Cvgc   vgc 0  100f
 
-* VCTRL held by the bench, so the error amplifier's current is read open loop
+* VCTRL held by the bench, so the error amplifier's current is read open loop.
+* 0.7 V lies above the precharge onset and under the clamp at every corner,
+* so neither of bias_gen's one-way sources adds to that current.
 Vctrl  vctrl 0  {vhold}
 
 * Stage 6 stand-in: 20 kOhm per side. The amplitude (differential peak)

@@ -30,8 +30,8 @@ PATTERN_S = PREAMBLE_S + len(PREAMBLE) * BIT_S
 # a burst from power-up sets the reference, then idle, then the judged burst
 FIRST_S      = 5e-6
 IDLE_S       = 50e-6
-BURST_S      = 170e-6
-BURST_END_S  = 220e-6
+BURST_S      = 250e-6
+BURST_END_S  = 300e-6
 IDLE_CHECK_S = 10e-6
 
 # ------------------------------------------------------------------

@@ -244,7 +244,11 @@ figure, because VCTRL was still rising by 38 to 40 mV per 10 us at the
 end of a 60 us idle. With the clamp of note 7.8 and the up-boost of the
 second circuit, VCTRL still rose by 32 to 65 mV in the last 10 us of a
 60 us idle at tt, ss_hot and ss_cold, so the idle before the judged burst
-is now 120 us.
+became 120 us. With the lower regulated level of note 7.13, VPK falls
+below the up-boost threshold only about 115 us after the first burst at
+tt, and VCTRL rose a further 13 mV in the last 10 us of that idle (an
+idle run to 320 us settled at 933 mV from 180 us on). The idle is now
+200 us.
 
 5.7 Demodulator not quiet at code 000
 -------------------------------------
@@ -254,6 +258,17 @@ whole 12 us window at code 000 (a scratch copy of the quiet bench). At
 the default code 100 none of 8 samples did. The quiet bench and its
 mismatch row run at code 100. Code 000 matters to the threshold search,
 which must skip it.
+
+5.8 Boost figures read below the precharge onset
+------------------------------------------------
+
+The detector bench holds VCTRL and reads the error amplifier's current.
+At 0.6 V the hold lay under bias_gen's precharge onset at ff_cold (about
+0.63 to 0.65 V), so the one-way precharge source added about 0.9 uA, and
+every ff_cold sample read an upward boost after a 6 dB step down
+(boost_step = 1, 930 nA). The hold is now 0.7 V, above the onset and
+under the clamp at every corner, and the same 20 ff_cold samples read
+50 to 90 nA with boost_step = 0.
 
 6. Layout
 =========
@@ -470,9 +485,26 @@ inverter of the demodulator moving fastest at the stop, as DOUT switched.
 The kick capacitor C2 closes a loop from DOUT back to CP through the two
 output inverters, with a gain near 90 and no delay of its own, and gear
 integration shrank its step to 6e-21 s. A 20 kOhm rppd in series with C2
-bounds that loop to a few nanoseconds, and the sample then ran through
-with gear. Trapezoidal integration also ran through, but the benches
-keep gear. The earlier stops at the VREF pin and the PMOS mirror line
+let that sample run through with gear, but the loop bench then stopped
+at tt 4.9 us after power-up with CP and the first inverter again moving
+fastest. With 100 kOhm (about 15 ns with C2), and with C2 taken out, the
+loop bench ran through, so the series resistor is 100 kOhm. Trapezoidal
+integration also ran through, but the benches keep gear. The earlier stops at the VREF pin and the PMOS mirror line
 (notes 5.3, 5.5 and 7.11) may have had the same cause. They were treated
 by pin capacitors and were not rerun without them.
 
+7.15 Burst after idle at ss_hot
+-------------------------------
+
+With the 200 us idle the 2 mVpp burst at ss_hot starts from VCTRL at
+880 mV. The downward boost brings VCTRL to about 810 mV in 6 us and lets
+go while the output is still about 2.2 times the regulated amplitude,
+because the detector compresses there. The error amplifier then slews at
+50 nA (5 mV/us) over about 190 mV on the flat top of the gain law, and
+50 us after the burst starts the output is still 1.00 dB from the
+reference (burst bench at ss_hot). The 200 mVpp burst there acquires in
+14.3 us, and both bursts at tt in 14.9 us. A faster slew or a lower boost
+threshold would also speed the correction after a 6 dB step up at
+ff_cold, which already overshoots by 1.33 dB, so the row stays pending.
+A boost current scheduled from the converter's position on the gain law
+would serve both.

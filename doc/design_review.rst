@@ -169,7 +169,7 @@ figures are in the README's results table.
        takes a sixth of its tail, 31 to 33 mV above the 1 dB point of the
        gain at the worst corner. The error amplifier sinks a bounded
        0.5 uA on an over-level above 2.2 VREF. The burst bench bursts from
-       power-up, idles 60 us, and judges the second burst only if VCTRL
+       power-up, idles 200 us, and judges the second burst only if VCTRL
        moved less than 10 mV in the last 10 us of idle.
      - burst bench, burst_acquire and burst_idle_steady
    * - R12
