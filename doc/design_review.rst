@@ -10,11 +10,11 @@ AGC Channel Design Review
 1. Scope
 ========
 
-The plan of the channel was reviewed before any design work by reviewers
-who had no part in it, working by hand calculation from the kit's model
-cards. A second reading of the plan and the specification added three
-cases (S1 to S3). Each row below gives the failing case, its severity,
-the fix built into the first circuit, and the run that shows it. Figures
+The findings below were raised against the plan of the channel, first
+by hand calculation from the kit's model cards and then on the first
+circuit (R11 to R27). A second reading of the plan and the specification
+added three cases (S1 to S3). Each row gives the failing case, its
+severity, the fix in the circuit, and the run that shows it. Figures
 named in the last column are in the README's results table, from the
 schematic run named there.
 
