@@ -489,7 +489,13 @@ let that sample run through with gear, but the loop bench then stopped
 at tt 4.9 us after power-up with CP and the first inverter again moving
 fastest. With 100 kOhm (about 15 ns with C2), and with C2 taken out, the
 loop bench ran through, so the series resistor is 100 kOhm. Trapezoidal
-integration also ran through, but the benches keep gear. The earlier stops at the VREF pin and the PMOS mirror line
+integration also ran through, but the benches keep gear. In the next CI
+run one detector mismatch sample at ss_hot still stopped, at 21.3 us as
+the carrier ended. A rerun with every node saved showed the first
+inverter's output N1 moving fastest, 0.15 V in the last 5 ns step, while
+CP, the kick node and DOUT moved by millivolts, so that stop lies in the
+output inverters themselves and not in the loop through C2. It is not
+solved yet. The earlier stops at the VREF pin and the PMOS mirror line
 (notes 5.3, 5.5 and 7.11) may have had the same cause. They were treated
 by pin capacitors and were not rerun without them.
 

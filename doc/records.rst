@@ -18,8 +18,12 @@ cells are schematics.
 `make crossings` runs the short benches at four corners that pair the
 ranges of the specification the other way round. It ran once, on commit
 628a207, before the 50 fF on the carrier-gate enable and the decoupled
-reference pin of the benches, neither of which these benches see. The
-corners are the following.
+reference pin of the benches, neither of which these benches see. It has
+not been rerun since the regulated level was brought near 300 mVpp and
+the demodulator's kick got its series resistor, which the detector,
+quiet and loop benches do see. A rerun on commit 55f3a56 was stopped
+after the gain, cmfb and bias benches so as not to slow the CI run beside
+it, and its figures are not used here. The corners are the following.
 
 .. list-table::
    :header-rows: 1

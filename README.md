@@ -29,84 +29,78 @@ INP/INN ->| VGA 1 |-->| VGA 2 |-->| VGA 3 |-->| HPF |-->| VGA 4 |-->| VGA 5 |-->
 
 ## 2. Results
 
-The CI run of commit f11f9ff (3421 s on eight cores, vga_input, vga_stage
-and hpf extracted, the other cells schematics) met at every corner the
-maximum gain (56.3 dB worst, ss_hot), bandwidth (14.4 MHz worst), the
-regulation window (0.23 dB worst), start-up (28.8 us worst), overshoot
-(1.14 dB worst, ff_cold), the 32 bits at every corner and the supply
-current (437 uA at tt). Step settling and burst acquisition miss at
-ss_hot, and two runs stopped on a timestep too small at the IBIAS pin.
-These stand in signoff/pending with their reasons, and its verdict was
-SIGNOFF FAIL because their pending rows were not matched as written then.
-Held two-tone IM3 at tt was -33.4 dBc (stretch row missed), -19.7 dBc with
-the loop closed. The table below is the first circuit's, from the
-schematic run of 7ef3690, and is kept until the next whole run.
+The figures below come from `signoff run signoff/agc_channel.toml` in the
+CI run of commit 55f3a56 on a clean clone. vga_input, vga_stage and hpf
+enter every bench as their extracted layouts; bias_gen, peak_det,
+error_amp and ask_demod are schematics (xschem netlists), so the report
+calls each row met or missed on the schematic. No figure comes from the
+model, which is not built yet. The corners are tt (1.2 V, 27 C), ss_hot
+(1.08 V, 85 C, wcs passives), ss_cold (1.08 V, -40 C, wcs) and ff_cold
+(1.32 V, -40 C, bcs). The table gives the worst figure, where it fell,
+and the range over the corners or samples.
 
-Every figure below comes from the schematic (xschem netlists of the
-leaf cells, with estimated wire loads), simulated by `signoff run
-signoff/agc_channel.toml` in the CI run of commit 7ef3690 on a clean
-clone. No layout is drawn yet, so no figure comes from an extracted
-netlist, and none comes from the model. The corners are tt (1.2 V, 27 C),
-ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V, -40 C, wcs) and
-ff_cold (1.32 V, -40 C, bcs). The table gives the worst corner and the
-range over the corners.
-
-| Row | Limit | Worst | At | Range over corners | Status |
+| Row | Limit | Worst | At | Range | Status |
 |---|---|---|---|---|---|
-| Maximum gain at 6 MHz, whole chain | at least 54 dB | 57.605 dB | ss_hot | 57.605 to 67.235 | met on the schematic |
-| Upper -3 dB frequency at maximum gain | at least 9 MHz | 21.601 MHz | ss_hot | 21.601 to 25.022 | met on the schematic |
-| Spread of the settled output amplitude for 2, 20 and 200 mVpp inputs | at most 3 dB | 0.21783 dB | ss_hot | 0.011144 to 0.21783 | met on the schematic |
-| Supply ramp to output regulated within 1 dB, worst of the three inputs | at most 100 us | 60.309 us | ss_hot | 7.3716 to 60.309 | met on the schematic |
-| Settling within 1 dB after a 6 dB input step up or down | at most 20 us | 11.296 us | ss_hot | 2.1689 to 11.296 | met on the schematic |
-| AGC loop stability: envelope overshoot past its final value after a 6 dB step | at most 1.5 dB | 0.97496 dB | ff_cold | 0.078159 to 0.97496 | met on the schematic |
-| Start-up of the self-biased constant-gm core after the supply ramp, fast and slow ramps | at most 5 us | 0.17845 us | ss_hot | 0 to 0.17845 | met on the schematic |
-| Phase margin of every VGA stage's common-mode loop | at least 45 deg | 71.18 deg | ff_cold | 71.18 to 77.03 | met on the schematic |
-| Differential offset at the third stage's output, 3 sigma, maximum gain | at least -150, at most 150 mV | -126.27 mV | tt, 3sigma of 50 samples | -126.27 to 100.58 | met on the schematic |
-| Bits received correctly of a 32-bit pattern at 2 mVpp, typical | at least 32  | 32 | tt | 32 | met on the schematic |
-| Bits received correctly of a 32-bit pattern at 2 mVpp | at least 32  | 32 | tt | 32 | met on the schematic |
-| Supply current while receiving, bias reference included | at most 1000 uA | 413.58 uA | tt | 413.58 | met on the schematic |
-| Model gain at 6 MHz against the transistor chain, worst over the control range | at most 1.5 dB | - | - |  | not measured |
-| Self-checking bench failures | at most 0  | - | - |  | not measured |
-| Outputs unknown after reset | at most 0  | - | - |  | not measured |
-| Routing and DRC violations after the stock OpenROAD flow | at most 0  | - | - |  | not measured |
-| Worst setup slack, slow corner, 5% derate | at least 0 ns | - | - |  | not measured |
-| Worst hold slack, fast corner, 5% derate | at least 0 ns | - | - |  | not measured |
-| Two-tone IM3 at the regulated output | at most -40 dBc | -17.721 dBc | tt | -17.721 | missed on the schematic (stretch) |
-| Bit errors at 1 mVpp on the model with input-referred noise | at most 0  | - | - |  | not measured (stretch) |
-| Idle receiver to regulated within 1 dB on the ones of a 2 or 200 mVpp alternating burst | at most 40 us | 31.809 us | ss_hot | 19.526 to 31.809 | met on the schematic |
-| Settling within 1 dB after a 200 to 100 mVpp step with threshold code 111 | at most 20 us | 5.0574 us | ss_hot | 1.6369 to 5.0574 | met on the schematic |
+| Maximum gain at 6 MHz, whole chain | at least 54 dB | 56.25 dB | ss_hot | 56.25 to 64.61 | met |
+| Upper -3 dB frequency at maximum gain | at least 9 MHz | 14.23 MHz | ss_cold | 14.23 to 16.63 | met |
+| Spread of the settled output for 2, 20 and 200 mVpp | at most 3 dB | 0.244 dB | ff_cold | 0.150 to 0.244 | met |
+| Supply ramp to output regulated within 1 dB | at most 100 us | 21.4 us | ss_hot | 11.2 to 21.4 | met |
+| Settling within 1 dB after a 6 dB step | at most 20 us | 15.05 us | ss_hot | 2.77 to 15.05 | met |
+| Envelope overshoot after a 6 dB step | at most 1.5 dB | 1.33 dB | ff_cold | 0.010 to 1.33 | met |
+| Start-up of the constant-gm core | at most 5 us | 0.21 us | ss_hot | 0 to 0.21 | met |
+| Phase margin of every stage's common-mode loop | at least 45 deg | 81.8 deg | ff_cold | 81.8 to 87.9 | met |
+| Stage 3 output offset, 3 sigma of 50 samples | within 150 mV | 108.2 mV | tt | -96.0 to 108.2 | met |
+| Bits of the 32-bit pattern at 2 mVpp, typical | 32 | 32 | tt | 32 | met |
+| Bits of the 32-bit pattern at 2 mVpp, every corner | 32 | 32 | every corner | 32 | met |
+| Supply current while receiving | at most 1000 uA | 436.8 uA | tt | 436.8 | met |
+| Two-tone IM3, gain held (stretch) | at most -40 dBc | -28.9 dBc | tt | -46.0 to -28.9 over the legs | missed |
+| Burst into an idle receiver, 2 or 200 mVpp | at most 40 us | no figure | ss_hot, 2 mVpp | 14.3 to 34.7 elsewhere | not measured (unsettled) |
+| Step down at threshold code 111 | at most 20 us | 6.28 us | ss_hot | 1.78 to 6.28 | met |
+| Worst acquisition to the start of the pattern | at least 0 us | 66.6 us | ss_hot | 66.6 to 76.8 | met |
+| Span of the settled VCTRL, 2 to 200 mVpp | at least 50 mV | 81.8 mV | ff_cold | 81.8 to 189.5 | met |
+| Short two-leg loop run, VCTRL span | at least 50 mV | 81.8 mV | ff_cold | 81.8 to 188.3 | met |
+| Drift of VCTRL in the last 10 us of idle | at most 10 mV | 0.071 mV | ss_hot | 0.002 to 0.071 | met |
+| DOUT high with no input at code 100, 30 samples | 0 ns | 12000 ns | tt sample 4 | 0 to 12000 | missed |
+| Pattern at 2 mVpp under mismatch, 3 samples | 32 | 32 | tt | 32 | met |
+| Precharge released after a 10 us ramp | at most 8 us | 1.81 us | ss_cold | 0.99 to 1.81 | met |
+| Precharge released after a 100 us ramp | at most 8 us | 0 us | every corner | 0 | met |
+| VCTRL at the precharge release, 10 us ramp | at least 300 mV | 399.4 mV | ss_hot | 399.4 to 671.2 | met |
+| Detector floor against VREF, 50 samples at ss_hot | at least 170 mV | no figure | ss_hot sample 2 | | not measured |
+| Upward boost engaged with no carrier, 50 samples | 1 | no figure | ss_hot sample 2 | | not measured |
+| Carrier gate open after a 6 dB step down, 20 samples | 1 | no figure | ss_hot sample 2 | | not measured |
+| Upward boost engaged by a 6 dB step down, 20 samples | 0 | 0 | ss_cold, ff_cold | 0 | met |
 
-The channel bench also records the loop time constant after each 6 dB
-step, as the time for the error in dB to fall to 1/e. The table lists
-them in microseconds for the first and the second step (up then down at
+The rows of the real-number model, the threshold-search logic and its
+flow are not measured, as those parts are not built. The burst row has no
+figure at ss_hot because the 2 mVpp burst was still 1.00 dB from its
+reference when the window ended. One detector sample at ss_hot stopped on
+a timestep too small as the carrier ended, so the three rows that share
+that run have no figure. Every unmet row and every part not built stands
+in signoff/pending with its reason, so the verdict was SIGNOFF OPEN.
+
+The channel bench also prints the settled output and the loop time
+constant after each 6 dB step (the time for the error in dB to fall to
+1/e), in microseconds for the first and the second step (up then down at
 2 and 20 mVpp, down then up at 200 mVpp).
 
 | Corner | 2 mVpp | 20 mVpp | 200 mVpp | Regulated output |
 |---|---|---|---|---|
-| tt | 3.2 / 3.5 | 2.0 / 2.2 | 2.2 / 2.1 | 428 to 433 mVpp |
-| ss_hot | 8.2 / 7.3 | 3.9 / 3.9 | 3.5 / 3.7 | 513 to 526 mVpp |
-| ss_cold | 2.7 / 3.3 | 1.8 / 2.2 | 2.4 / 2.0 | 411 to 413 mVpp |
-| ff_cold | 1.4 / 1.5 | 1.0 / 1.2 | 1.3 / 1.2 | 364 to 364 mVpp |
+| tt | 3.3 / 3.9 | 2.1 / 2.6 | 2.5 / 2.2 | 329 to 337 mVpp |
+| ss_hot | 7.6 / 8.8 | 3.9 / 4.6 | 4.2 / 3.6 | 408 to 417 mVpp |
+| ss_cold | 4.0 / 3.9 | 2.4 / 2.5 | 2.6 / 2.7 | 380 to 387 mVpp |
+| ff_cold | 1.4 / 1.6 | 1.1 / 1.3 | 1.4 / 1.3 | 276 to 284 mVpp |
 
-At ss_hot the time constant at 2 mVpp (8.2 us) is above the design
-target of 8 us, though settling stays within the limit. The regulated
-level lies between 364 and 526 mVpp over the corners, not at the design
-target of 300 mVpp, because the fast release of the peak detector lowers
-the mean of VPK. No specification row bounds the level itself.
-
-The rows marked not measured belong to parts not built yet (the
-real-number model, the threshold-search logic and its flow). The last two
-rows are the project's own, from the second review of the plan (a burst
-into an idle receiver, and a step down at threshold code 111). The rows
-that are not met, and every part not built yet, are listed in
-signoff/pending with their reasons. The sign-off verdict of the run is
-SIGNOFF OPEN, because every failing item stands there. The CI run took
-1653 s (about 28 minutes) on eight cores.
+The level spreads 3.5 dB over the corners against the plan's 1.5 dB, and
+the time constant at ff_cold lies under the plan's 2 us, which is where
+the overshoot comes from. With the gain held at each leg's settled VCTRL
+the two-tone IM3 at tt is -46.0, -45.1 and -28.9 dBc at 2, 20 and
+200 mVpp, and -27.4, -20.5 and -17.1 dBc with the loop closed, where the
+loop follows the tones' beat.
 
 ## 3. Commands
 
 The main job builds the netlists and the layouts and runs `signoff run`
-on every configuration in signoff/:
+on the channel configuration and on one for each cell drawn in layout:
 
     make signoff
 
