@@ -477,7 +477,7 @@ stays.
 7.14 Timestep too small at the demodulator's kick
 -------------------------------------------------
 
-Two runs of the last CI stopped with a timestep too small named at the
+Two runs of the CI run of f11f9ff stopped with a timestep too small at the
 IBIAS pin (the burst bench at tt, 171 us, and a detector mismatch sample
 at ff_cold, 15 us), both at the onset of a carrier. A rerun of that sample
 with every node saved showed the comparator node CP and the first
@@ -489,8 +489,8 @@ let that sample run through with gear, but the loop bench then stopped
 at tt 4.9 us after power-up with CP and the first inverter again moving
 fastest. With 100 kOhm (about 15 ns with C2), and with C2 taken out, the
 loop bench ran through, so the series resistor is 100 kOhm. Trapezoidal
-integration also ran through, but the benches keep gear. In the next CI
-run one detector mismatch sample at ss_hot still stopped, at 21.3 us as
+integration also ran through, but the benches keep gear. In the CI run
+of 55f3a56 one detector mismatch sample at ss_hot still stopped, at 21.3 us as
 the carrier ended. A rerun with every node saved showed the first
 inverter's output N1 moving fastest, 0.15 V in the last 5 ns step, while
 CP, the kick node and DOUT moved by millivolts, so that stop lies in the
