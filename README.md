@@ -76,7 +76,12 @@ figure at ss_hot because the 2 mVpp burst was still 1.00 dB from its
 reference when the window ended. One detector sample at ss_hot stopped on
 a timestep too small as the carrier ended, so the three rows that share
 that run have no figure. Every unmet row and every part not built stands
-in signoff/pending with its reason, so the verdict was SIGNOFF OPEN.
+in signoff/pending with its reason. That run ended SIGNOFF FAIL, because
+the demodulator row and the stopped detector sample were not yet listed.
+The CI run of 13d7f73, which added them to signoff/pending and changed
+nothing else that CI runs, gave the same table and ended SIGNOFF OPEN
+(exit 0) in 4139 s on eight cores, with vga_input, vga_stage and hpf each
+SIGNOFF PASS in their own configurations.
 
 The channel bench also prints the settled output and the loop time
 constant after each 6 dB step (the time for the error in dB to fall to
