@@ -16,8 +16,8 @@ T {threshold current I0} 1040 -480 0 0 0.3 0.3 {}
 T {slicer} 2110 -480 0 0 0.3 0.3 {}
 T {10 units of 0.5 uA, long L
 for mirror accuracy} -930 250 0 0 0.2 0.2 {}
-T {narrow gate, input load
-under 8 fF per side} -450 15 0 0 0.2 0.2 {}
+T {area for a 4.4 mV offset sigma,
+input load about 34 fF per side} -450 15 0 0 0.2 0.2 {}
 T {matched to M1} -790 15 0 1 0.2 0.2 {}
 T {pair A tail,
 20 units, 10 uA} -560 205 0 0 0.2 0.2 {}
@@ -83,15 +83,15 @@ C {ipin.sym} -1100 -40 0 0 {name=p7 lab=C2}
 C {iopin.sym} -1100 140 0 1 {name=p8 lab=IB}
 C {opin.sym} 2600 -85 0 0 {name=p9 lab=DOUT}
 C {sg13g2_pr/sg13_lv_nmos.sym} -960 200 0 0 {name=M0 w=10u l=2u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -480 0 0 1 {name=M1 w=0.5u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -720 0 0 0 {name=M2 w=0.5u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -480 0 0 1 {name=M1 w=1.5u l=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -720 0 0 0 {name=M2 w=1.5u l=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -620 160 0 0 {name=M3 w=20u l=2u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -480 -250 0 1 {name=M5 w=8u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -720 -250 0 0 {name=M6 w=8u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -120 -250 0 0 {name=M7 w=8u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 120 -250 0 1 {name=M8 w=8u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 120 0 0 1 {name=M1a w=0.5u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -120 0 0 0 {name=M2a w=0.5u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 0 0 1 {name=M1a w=1.5u l=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -120 0 0 0 {name=M2a w=1.5u l=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 160 0 0 {name=M4 w=20u l=2u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 -250 0 1 {name=M9 w=4u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 -250 0 0 {name=M10 w=4u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
