@@ -59,6 +59,9 @@ T {C2 switch} 1690 280 0 1 0.2 0.2 {}
 T {long L limits crowbar
 current, width sets equal
 rise and fall latency} 2170 -200 0 0 0.2 0.2 {}
+T {wire load of N1, 5 fF;
+without it gear integration
+fails at a slicer edge} 2340 280 0 0 0.2 0.2 {}
 T {long L limits
 crowbar current} 2170 130 0 0 0.2 0.2 {}
 T {drives one standard-cell
@@ -108,6 +111,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1680 240 0 0 {name=M20 w=8u l=0.13u ng=4 m=1 mode
 C {sg13g2_pr/sg13_lv_pmos.sym} 2130 -250 0 0 {name=M21 w=3u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2130 80 0 0 {name=M22 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2380 -250 0 0 {name=M23 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2320 300 0 0 {name=CN1 model=cparasitic C=5f spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2380 80 0 0 {name=M24 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1900 200 0 0 {name=C1 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2500 60 0 0 {name=C2 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
@@ -170,7 +174,9 @@ N 1300 440 1500 440 {lab=VSS}
 N 1500 440 1700 440 {lab=VSS}
 N 1700 440 1900 440 {lab=VSS}
 N 1900 440 2150 440 {lab=VSS}
-N 2150 440 2400 440 {lab=VSS}
+N 2150 440 2320 440 {lab=VSS}
+N 2320 440 2400 440 {lab=VSS}
+N 2320 330 2320 440 {lab=VSS}
 N -1100 140 -980 140 {lab=IB}
 N -980 140 -940 140 {lab=IB}
 N -980 140 -980 200 {lab=IB}
@@ -301,7 +307,9 @@ N 2110 0 2110 80 {lab=CP}
 N 2150 -220 2150 -85 {lab=N1}
 N 2150 -85 2150 50 {lab=N1}
 N 2150 -85 2250 -85 {lab=N1}
-N 2250 -85 2360 -85 {lab=N1}
+N 2250 -85 2320 -85 {lab=N1}
+N 2320 -85 2360 -85 {lab=N1}
+N 2320 -85 2320 270 {lab=N1}
 N 2250 -85 2250 -120 {lab=N1}
 N 2150 80 2150 110 {lab=VSS}
 N 2150 110 2150 440 {lab=VSS}
