@@ -490,12 +490,15 @@ at tt 4.9 us after power-up with CP and the first inverter again moving
 fastest. With 100 kOhm (about 15 ns with C2), and with C2 taken out, the
 loop bench ran through, so the series resistor is 100 kOhm. Trapezoidal
 integration also ran through, but the benches keep gear. In the CI run
-of 55f3a56 one detector mismatch sample at ss_hot still stopped, at 21.3 us as
-the carrier ended. A rerun with every node saved showed the first
+of 55f3a56 one detector mismatch sample at ss_hot still stopped, at
+21.3 us as the carrier ended. A rerun with every node saved showed the first
 inverter's output N1 moving fastest, 0.15 V in the last 5 ns step, while
 CP, the kick node and DOUT moved by millivolts, so that stop lies in the
-output inverters themselves and not in the loop through C2. It is not
-solved yet. The earlier stops at the VREF pin and the PMOS mirror line
+output inverters themselves and not in the loop through C2. A rerun of
+that sample with 5 fF from N1 to VSS, standing for the wire to the
+output pair, ran through, and the same sample without it
+stopped at 21.27 us (scratch reruns of the saved deck). The 5 fF is now
+in ask_demod. The earlier stops at the VREF pin and the PMOS mirror line
 (notes 5.3, 5.5 and 7.11) may have had the same cause. They were treated
 by pin capacitors and were not rerun without them.
 
@@ -514,3 +517,43 @@ threshold would also speed the correction after a 6 dB step up at
 ff_cold, which already overshoots by 1.33 dB, so the row stays pending.
 A boost current scheduled from the converter's position on the gain law
 would serve both.
+
+7.16 Demodulator offset against the code-100 threshold
+------------------------------------------------------
+
+Mismatch sample 4 of 30 at tt held DOUT high with no input at code 100
+(CI run of 55f3a56). A DC sweep of the differential demodulator input,
+in a scratch copy of the quiet bench with the same seeds, put each
+sample's two trip points about 46 mV either side of a centre with a
+sigma of about 13 mV; sample 4 was centred at -46 mV, so that DOUT was
+high at zero input. The 0.5u/0.3u input pairs set that offset. At
+1.5u/0.9u the same sweep gives a sigma of 4.4 mV, trip points 40 mV out
+and a worst margin of 24.5 mV (sample 4 again). The input load rises
+from 4 to 34 fF per side in an AC run of the same deck, and the chain's
+bandwidth at tt from 15.37 to 15.02 MHz (gain bench, signoff sim at tt).
+The quiet bench now holds DOUT low in 30 of 30 samples at tt, and the
+pattern bench at tt receives 32 of 32 bits (signoff sim at tt).
+
+7.17 Hysteresis on the downward boost
+-------------------------------------
+
+The third attempt on the burst after idle at ss_hot kept the boost's
+engaging threshold at 2.2 VREF, so that a 6 dB step up stays linear,
+and let it go lower: an NMOS switch driven by the boost comparator's
+output put an rppd across the top of the VPK divider while the boost was
+on. With release at 1.6 VREF (550 kOhm across) the boost let go at
+about 757 mV of VCTRL, with the output still about 2.1 times the level
+before the idle, because the detector compresses at that amplitude; the
+2 mVpp burst at ss_hot was inside 1 dB only for the last 2.1 us of the
+window. With release at 1.25 VREF (144 kOhm across) the burst bench gave
+44.4 us for 2 mVpp at ss_hot, and the 200 mVpp burst there 16.1 us. At
+ff_cold the boost then carried VCTRL from 983 to 633 mV in 5 us while
+the held peak lagged the output, the output fell to about 4 mVpp, and
+the 200 mVpp burst was still 1.07 dB from the reference when the window
+ended; at tt that burst took 22.1 us against 14.9 us. The switch was not
+kept. Three recorded attempts (notes 7.12, 7.15 and this one) leave
+burst_acquire unmet at ss_hot for 2 mVpp, with its best figure 1.00 dB
+from the reference at the end of the 50 us window (CI run of 55f3a56).
+All runs of this note were burst benches on the schematics (signoff sim
+in a scratch clone, one corner at a time).
+

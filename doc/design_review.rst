@@ -213,7 +213,10 @@ figures are in the README's results table.
        threshold. A one-stage a3/a1 sweep at the settled points of 2, 20
        and 200 mVpp, at tt and ff_cold, chose it. With the gate drive that
        bias_gen gives now, the 200 mVpp point stays limited by the main
-       triode's leakage.
+       triode's leakage, and make im3_compare on commit 6412510 shows no
+       improvement from the pair (worst held IM3 -30.13 dBc with it,
+       -30.49 dBc without, schematics at tt). The gate-drive law of
+       design note 7.9 is not built; open in signoff/pending.
      - a3_sweep bench; im3 bench with the gain held; make im3_compare
    * - R16
      - The carrier gate used a fixed 0.5 uA threshold against a copy that

@@ -8,22 +8,22 @@ AGC Channel Records
 ======================
 
 The runs below are too long for CI or lie outside the four signed-off
-corners. Each names the make target and the commit it ran on. In every
-run vga_input, vga_stage and hpf are the extracted layouts and the other
-cells are schematics.
+corners. Each names the make target and the commit it ran on. In the
+crossings and ramps runs vga_input, vga_stage and hpf are the extracted
+layouts and the other cells are schematics; make im3_compare runs every
+cell as a schematic, so that the variant without the cancelling pair
+needs no layout of its own.
 
 1. Crossings
 ============
 
-`make crossings` runs the short benches at four corners that pair the
-ranges of the specification the other way round. It ran once, on commit
-628a207, before the 50 fF on the carrier-gate enable and the decoupled
-reference pin of the benches, neither of which these benches see. It has
-not been rerun since the regulated level was brought near 300 mVpp and
-the demodulator's kick got its series resistor, which the detector,
-quiet and loop benches do see. A rerun on commit 55f3a56 was stopped
-after the gain, cmfb and bias benches so as not to slow the CI run beside
-it, and its figures are not used here. The corners are the following.
+`make crossings` runs the short benches (gain, cmfb, bias, offset,
+quiet, powerup, detector and loop) once at four corners that pair the
+ranges of the specification the other way round. It ran on commit
+6412510, the present circuit with the demodulator's larger input pairs,
+on nominal devices (--samples 0, so the rows that are judged over
+mismatch samples print their figures without a verdict). The corners
+are the following.
 
 .. list-table::
    :header-rows: 1
@@ -54,10 +54,8 @@ it, and its figures are not used here. The corners are the following.
      - -40 C
      - wcs
 
-The table gives each row's worst figure over the four crossings. Rows
-with mismatch samples (offset, detector, quiet) were left out by the
-target's --samples 0, and the loop bench was stopped before it finished,
-so it gave no figure.
+The table gives each row's worst figure over the four crossings, from
+that run's log (build/records/crossings).
 
 .. list-table::
    :header-rows: 1
@@ -69,14 +67,14 @@ so it gave no figure.
      - Range
    * - max_gain
      - at least 54 dB
-     - 54.09 dB
+     - 54.03 dB
      - ss_bcs
-     - 54.09 to 66.23 dB
+     - 54.03 to 66.15 dB
    * - bandwidth
      - at least 9 MHz
-     - 13.94 MHz
+     - 13.38 MHz
      - ff_wcs
-     - 13.94 to 17.66 MHz
+     - 13.38 to 17.06 MHz
    * - bias_startup
      - at most 5 us
      - 0.26 us
@@ -87,6 +85,11 @@ so it gave no figure.
      - 81.99 deg
      - ss_cold_high
      - 81.99 to 88.84 deg
+   * - loop_alive (VCTRL span, short loop bench)
+     - at least 50 mV
+     - 79.9 mV
+     - ff_wcs
+     - 79.9 to 215.6 mV
    * - precharge_ramp_10us
      - at most 8 us
      - 1.49 us
@@ -102,28 +105,113 @@ so it gave no figure.
      - 396.6 mV
      - ss_bcs
      - 396.6 to 692.6 mV
+   * - detector_floor, nominal
+     - at least 170 mV
+     - 183.9 mV
+     - ff_hot_low
+     - 183.9 to 188.9 mV
+   * - detector_boost_idle, nominal
+     - 1
+     - 1
+     - every crossing
+     - 1
+   * - detector_gate, nominal
+     - 1
+     - 1
+     - every crossing
+     - 1
+   * - detector_boost_step, nominal
+     - 0
+     - 0
+     - every crossing
+     - 0
+   * - demod_quiet, nominal
+     - 0 ns
+     - 0 ns
+     - every crossing
+     - 0 ns
 
-Maximum gain at ss_bcs keeps only 0.09 dB over its limit. The whole
-channel bench was run at ff_hot_low once while bias_gen was redesigned
-(before the new peak detector): it regulated 2, 20 and 200 mVpp within a
-1.25 dB window, where the first circuit spread 4.4 dB.
+Maximum gain at ss_bcs keeps only 0.03 dB over its limit, the least
+margin of any row there. The stage-3 offset bench printed a nominal
+offset under 0.01 mV at every crossing; its row is judged over 50
+samples in CI and was not judged here. The whole channel bench (the
+regulated window, settling and overshoot) does not run at the crossings;
+it ran once at ff_hot_low while bias_gen was redesigned, before the
+present peak detector, and regulated 2, 20 and 200 mVpp within a
+1.25 dB window.
 
 2. Whole channel on slow supply ramps
 =====================================
 
 `make ramps` runs the 2 mVpp channel on 10 us and 100 us supply ramps at
-tt and ss_hot and judges acquisition from the end of each ramp against
-the startup limit. It has not been run yet. The level-decided precharge
-and hold clear that it exercises are shown on every corner by the
+tt and ss_hot and judges acquisition, from the end of each ramp to the
+output within 1 dB of the level it settles to, against the startup limit
+of 100 us. It ran on commit 6412510 and gave the following (schematics
+of bias_gen, peak_det, error_amp and ask_demod, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 10 us ramp
+     - 100 us ramp
+     - Settled output
+   * - tt
+     - 9.5 us
+     - 6.8 us
+     - 332 mVpp
+   * - ss_hot
+     - 22.9 us
+     - 12.2 us
+     - 406 mVpp
+
+Both ramps are met at both corners. The level-decided precharge and hold
+clear that these runs exercise are also shown on every corner by the
 powerup block bench in CI.
 
 3. IM3 with and without the cancelling pair
 ===========================================
 
 `make im3_compare` runs the im3 bench at tt on the schematics of the
-product and of a copy without the cancelling pair. It has not been run on
-the present circuit. While the pair was designed, with the gate drive of
-the stage taken from bench sources that follow the law of design note
-7.9, the held IM3 at tt was -41.6 dBc with the pair and -26.0 dBc
-without it (worst of 2, 20 and 200 mVpp). Those bench sources are not
-part of the channel, so the figures describe the law, not the product.
+product and of a copy without the cancelling pair (the patch
+benches/variants/no_cancel.patch, at equal gain and current). It ran on
+commit 6412510, with the demodulator's larger input pairs, and wrote the
+table below (build/im3_compare/im3_compare.txt, dBc).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - With the pair
+     - Without it
+     - Improvement
+   * - 2 mVpp, gain held
+     - -45.57
+     - -46.63
+     - -1.06
+   * - 20 mVpp, gain held
+     - -44.80
+     - -44.95
+     - -0.15
+   * - 200 mVpp, gain held
+     - -30.13
+     - -30.49
+     - -0.36
+   * - Worst, gain held
+     - -30.13
+     - -30.49
+     - -0.36
+   * - Worst, loop closed
+     - -17.36
+     - -17.44
+     - -0.08
+
+With the gate drive that bias_gen gives, the cancelling pair does not
+improve IM3: it is 0.15 to 1.06 dB worse at every level. The held output
+is 491 to 507 mVpp composite peak to peak in both. While the pair was
+designed, with the stage's gate drive taken from bench sources that
+follow the law of design note 7.9, the held IM3 at tt was -41.6 dBc with
+the pair and -26.0 dBc without it (worst of 2, 20 and 200 mVpp). Those
+bench sources are not part of the channel, so those figures describe the
+law, not the product; the law is not built into bias_gen (signoff/pending,
+im3_law).
