@@ -498,7 +498,14 @@ output inverters themselves and not in the loop through C2. A rerun of
 that sample with 5 fF from N1 to VSS, standing for the wire to the
 output pair, ran through, and the same sample without it
 stopped at 21.27 us (scratch reruns of the saved deck). The 5 fF is now
-in ask_demod. The earlier stops at the VREF pin and the PMOS mirror line
+in ask_demod. In the CI run of ea28885, with it, the 200 mVpp burst at
+ss_hot stopped at 7.06 us with the demodulator's IB line named. Reruns
+of the first 12 us of that deck ran through with 0.15 pF from IB to
+VSS, and also with the 5 fF taken out. The 0.15 pF is kept beside the
+5 fF: it holds the tails and the threshold sinks against the kick that
+CP couples into their gates. These stops move with small changes of the
+demodulator, so each fix is shown only on the runs named here and on the
+CI run that follows. The earlier stops at the VREF pin and the PMOS mirror line
 (notes 5.3, 5.5 and 7.11) may have had the same cause. They were treated
 by pin capacitors and were not rerun without them.
 

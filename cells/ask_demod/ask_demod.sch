@@ -14,6 +14,8 @@ T {pair B, drains crossed} -200 -480 0 0 0.3 0.3 {}
 T {rectifier and summing mirror} 300 -480 0 0 0.3 0.3 {}
 T {threshold current I0} 1040 -480 0 0 0.3 0.3 {}
 T {slicer} 2110 -480 0 0 0.3 0.3 {}
+T {0.15 pF, holds the tails and the
+threshold against the slicer's kick} -1090 345 0 0 0.2 0.2 {}
 T {10 units of 0.5 uA, long L
 for mirror accuracy} -930 250 0 0 0.2 0.2 {}
 T {area for a 4.4 mV offset sigma,
@@ -85,6 +87,7 @@ C {ipin.sym} -1100 -80 0 0 {name=p6 lab=C1}
 C {ipin.sym} -1100 -40 0 0 {name=p7 lab=C2}
 C {iopin.sym} -1100 140 0 1 {name=p8 lab=IB}
 C {opin.sym} 2600 -85 0 0 {name=p9 lab=DOUT}
+C {sg13g2_pr/cap_cmim.sym} -1060 290 0 0 {name=CIB model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -960 200 0 0 {name=M0 w=10u l=2u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -480 0 0 1 {name=M1 w=1.5u l=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -720 0 0 0 {name=M2 w=1.5u l=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -165,7 +168,9 @@ N 500 -400 700 -400 {lab=VDD}
 N 700 -400 900 -400 {lab=VDD}
 N 900 -400 2150 -400 {lab=VDD}
 N 2150 -400 2400 -400 {lab=VDD}
-N -1100 440 -940 440 {lab=VSS}
+N -1100 440 -1060 440 {lab=VSS}
+N -1060 440 -940 440 {lab=VSS}
+N -1060 320 -1060 440 {lab=VSS}
 N -940 440 -600 440 {lab=VSS}
 N -600 440 0 440 {lab=VSS}
 N 0 440 1100 440 {lab=VSS}
@@ -177,7 +182,9 @@ N 1900 440 2150 440 {lab=VSS}
 N 2150 440 2320 440 {lab=VSS}
 N 2320 440 2400 440 {lab=VSS}
 N 2320 330 2320 440 {lab=VSS}
-N -1100 140 -980 140 {lab=IB}
+N -1100 140 -1060 140 {lab=IB}
+N -1060 140 -980 140 {lab=IB}
+N -1060 140 -1060 260 {lab=IB}
 N -980 140 -940 140 {lab=IB}
 N -980 140 -980 200 {lab=IB}
 N -940 140 -940 170 {lab=IB}
