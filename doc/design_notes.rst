@@ -505,7 +505,8 @@ VSS, and also with the 5 fF taken out. The 0.15 pF is kept beside the
 5 fF: it holds the tails and the threshold sinks against the kick that
 CP couples into their gates. These stops move with small changes of the
 demodulator, so each fix is shown only on the runs named here and on the
-CI run that follows. The earlier stops at the VREF pin and the PMOS mirror line
+CI run of 54e78f9, in which every run of the channel configuration ran
+through. The earlier stops at the VREF pin and the PMOS mirror line
 (notes 5.3, 5.5 and 7.11) may have had the same cause. They were treated
 by pin capacitors and were not rerun without them.
 
@@ -561,6 +562,10 @@ ended; at tt that burst took 22.1 us against 14.9 us. The switch was not
 kept. Three recorded attempts (notes 7.12, 7.15 and this one) leave
 burst_acquire unmet at ss_hot for 2 mVpp, with its best figure 1.00 dB
 from the reference at the end of the 50 us window (CI run of 55f3a56).
+In the CI run of 54e78f9, after the demodulator's input pairs grew (note
+7.16), that burst ends 1.10 dB off, and the 200 mVpp burst at ff_cold,
+34.7 us before, has held the 1 dB band for only 3.4 us when the window
+ends; that change was not analysed further.
 All runs of this note were burst benches on the schematics (signoff sim
 in a scratch clone, one corner at a time).
 
