@@ -12,7 +12,9 @@ corners. Each names the make target and the commit it ran on. In the
 crossings and ramps runs vga_input, vga_stage and hpf are the extracted
 layouts and the other cells are schematics; make im3_compare runs every
 cell as a schematic, so that the variant without the cancelling pair
-needs no layout of its own.
+needs no layout of its own. The three runs below were made on commit 6412510.
+Commit 54e78f9 then added 0.15 pF on the demodulator's bias line, which
+these runs do not include; they were not rerun.
 
 1. Crossings
 ============
