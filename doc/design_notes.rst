@@ -502,8 +502,9 @@ in ask_demod. In the CI run of ea28885, with it, the 200 mVpp burst at
 ss_hot stopped at 7.06 us with the demodulator's IB line named. Reruns
 of the first 12 us of that deck ran through with 0.15 pF from IB to
 VSS, and also with the 5 fF taken out. The 0.15 pF is kept beside the
-5 fF: it holds the tails and the threshold sinks against the kick that
-CP couples into their gates. These stops move with small changes of the
+5 fF as a bypass of the bias line, which CP's kick can reach through
+the threshold sinks' gate-drain capacitance; the size of that coupling
+was not measured. These stops move with small changes of the
 demodulator, so each fix is shown only on the runs named here and on the
 CI run of 54e78f9, in which every run of the channel configuration ran
 through. The earlier stops at the VREF pin and the PMOS mirror line

@@ -14,11 +14,11 @@ T {pair B, drains crossed} -200 -480 0 0 0.3 0.3 {}
 T {rectifier and summing mirror} 300 -480 0 0 0.3 0.3 {}
 T {threshold current I0} 1040 -480 0 0 0.3 0.3 {}
 T {slicer} 2110 -480 0 0 0.3 0.3 {}
-T {0.15 pF, holds the tails and the
-threshold against the slicer's kick} -1090 345 0 0 0.2 0.2 {}
+T {0.15 pF bypass of IB; without it a
+burst run stopped on a timestep here} -1090 345 0 0 0.2 0.2 {}
 T {10 units of 0.5 uA, long L
 for mirror accuracy} -930 250 0 0 0.2 0.2 {}
-T {area for a 4.4 mV offset sigma,
+T {area for a 4.4 mV sigma of the trip centre,
 input load about 34 fF per side} -450 15 0 0 0.2 0.2 {}
 T {matched to M1} -790 15 0 1 0.2 0.2 {}
 T {pair A tail,

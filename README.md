@@ -99,7 +99,7 @@ the time constant at ff_cold lies under the plan's 2 us, which is where
 the overshoot comes from. With the gain held at each leg's settled VCTRL
 the two-tone IM3 at tt is -46.2, -45.0 and -28.9 dBc at 2, 20 and
 200 mVpp, and -27.3, -20.5 and -17.1 dBc with the loop closed, where the
-loop follows the tones' beat. `make im3_compare` (doc/records.rst) shows
+loop follows the tones' beat. `make im3_compare` (AGC Channel Records, section 3) shows
 that with the present gate drive the cancelling pair does not improve
 the held figure.
 
