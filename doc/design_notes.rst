@@ -270,6 +270,35 @@ every ff_cold sample read an upward boost after a 6 dB step down
 under the clamp at every corner, and the same 20 ff_cold samples read
 50 to 90 nA with boost_step = 0.
 
+5.9 Run time of the sign-off run
+--------------------------------
+
+The CI run of 54e78f9 took about 55 minutes on eight cores, against an
+aim of 30. The whole-channel transients set that time. At the 5 ns step
+limit one channel costs about 3.4 s of CPU per microsecond simulated (a
+scratch leg at ff_cold on an idle machine), and the channel, burst,
+loop, pattern and im3 benches together simulate about 5.8 ms of channel
+time over their corners and samples, which is close to eight cores for
+the 2451 s that the spec group took. Two cheaper settings were tried on
+scratch legs and were not kept. Trapezoidal integration with a 10 ns
+limit halved the time and gave the 5 ns figures at tt, but at ff_cold
+the 200 mVpp leg's start-up took 19.1 us against 11.4 us. A 25 us rerun
+of that leg with gear at 2.5 ns, gear at 5 ns and trapezoidal at 5 ns
+agreed among themselves and not with the 10 ns run. Truncation-error
+control alone (trtol 1 and 2 with a 50 ns limit) took longer than the
+5 ns limit, with many rejected steps. The benches keep gear and 5 ns.
+
+Two benches were shortened instead. The legs at 20 and 200 mVpp carry
+no pattern, so they now step at 80 and 105 us and end at 130 us instead
+of 185 us; their start-up is judged up to 80 us as before. The loop
+bench runs its two legs as separate processes for 40 us instead of one
+deck for 60 us, because VCTRL at 35 to 40 us lay within 1.5 mV of its
+value at 55 to 60 us at every corner of the CI run of 54e78f9. The
+channel bench at tt gave the figures of that CI run after the change
+(signoff sim at tt). The burst bench keeps its 200 us idle, about a
+quarter of the whole run's CPU time, because VCTRL reaches its idle
+steady state only 150 to 200 us after a burst at ss_hot.
+
 6. Layout
 =========
 
@@ -566,7 +595,27 @@ from the reference at the end of the 50 us window (CI run of 55f3a56).
 In the CI run of 54e78f9, after the demodulator's input pairs grew (note
 7.16), that burst ends 1.10 dB off, and the 200 mVpp burst at ff_cold,
 34.7 us before, has held the 1 dB band for only 3.4 us when the window
-ends; that change was not analysed further.
+ends (note 7.18).
 All runs of this note were burst benches on the schematics (signoff sim
 in a scratch clone, one corner at a time).
 
+
+7.18 Alternating ones at ff_cold
+--------------------------------
+
+The 200 mVpp burst at ff_cold that misses its window (note 7.17) does
+not settle late. Read from the waveforms of the CI run of 54e78f9, its
+output comes near the reference within about 8 us and its ones then
+alternate, one above and the next below the reference (+1.44, -1.84,
++1.29, -1.67 dB from 12.5 us on), decaying slowly to +0.64 and -1.03 dB
+when the window ends. The burst from power-up in the same leg ends the
+same way (-0.88 and +0.51 dB), so the reference is the mean of an
+alternation, and the CI run of 55f3a56 shows it too with slightly
+smaller swings (-0.90 and +0.57 dB at the end). No other leg alternates.
+Everywhere else the last six ones of both bursts lie within 0.06 dB of
+the reference, except the 2 mVpp burst at ss_hot after idle, which still
+falls steadily (note 7.15). The period-two swing points at a loop that
+corrects too much on each one where the gain law is steepest (about 660
+dB/V at ff_cold, so 1.5 mV of VCTRL moves the gain by 1 dB) and at what
+the loop does during the 1 us zeros. Its cause was not established, and
+no change was tried.
