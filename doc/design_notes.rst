@@ -411,7 +411,7 @@ not fall far enough below the source at 200 mVpp. The held IM3 at tt is
 extracted. A sweep with
 the gates driven from bench sources found the law that reaches the
 limit: VG from 0.1 V under the source upward at 1.55 V/V of VCTRL, and
-VGC a PTAT 0.5 V above VG. It is not yet in bias_gen.
+VGC a PTAT 0.5 V above VG. Note 7.18 builds it into bias_gen.
 
 7.10 Stage gain row at the converter's top
 ------------------------------------------
@@ -570,3 +570,25 @@ ends; that change was not analysed further.
 All runs of this note were burst benches on the schematics (signoff sim
 in a scratch clone, one corner at a time).
 
+7.18 Gate drive for the cancelling pair
+---------------------------------------
+
+The VG and VGC diodes sat on the source replica, so VG could not fall
+under the stage source, and the wider VGC diode put VGC below VG. The VG
+diode M23 now returns to VSS and is 0.5u/16u, so VG runs from 123 mV
+under the stage source to 666 mV over it at tt. The law stays referred
+to ratios, because the stage source follows the replica's I R term and
+M23 differs from the main triode in threshold only by body effect. VGC
+comes from M24, the same size and current as M23, whose source sits on
+vp, a copy of the core current (M53) in a 175u rppd (R5). VGC - VG is
+501 mV at tt, 557 mV at ss_hot and 421 mV at ff_cold. M38 takes M24's
+current back out of vp, with M37 and M38 4u long against drain error.
+A 110u rppd (R6) in series with M22 holds the top of VGC 104 mV under
+VDD at tt (51 mV at ss_hot, 205 mV at ff_cold), so the top clamp sits
+nearer VDD than the 0.15 V of the swept law. Held IM3 at tt (im3 bench,
+core extracted) is -48.8, -58.9 and -44.2 dBc at 2, 20 and 200 mVpp.
+At the channel's settled VCTRL at tt, a3/a1 of one stage at 200 mVpp is
+-0.27 V^-2 with the pair and +2.56 V^-2 without it at equal a1
+(a3_sweep). The loop at 200 mVpp is slower (time constant 6.1 us after
+the step down at tt, against 2.5 us before), but every channel row is
+met at tt and ss_hot.
