@@ -642,3 +642,11 @@ At the channel's settled VCTRL at tt, a3/a1 of one stage at 200 mVpp is
 (a3_sweep). The loop at 200 mVpp is slower (time constant 6.1 us after
 the step down at tt, against 2.5 us before), but every channel row is
 met at tt and ss_hot.
+
+With this gate drive the burst bench at ss_hot stopped at 48.1 us, with a
+timestep too small at NB, while the 200 mVpp burst from power-up ran.
+A rerun of the first 55 us of that leg stopped at the same instant, and
+the same rerun with 0.5 pF from NB to VSS ran through (scratch reruns of
+the saved deck). The tail bias line had only device capacitance and
+10 fF of wire. bias_gen now bypasses it with that capacitor (C6), and was
+not rerun without it on the other corners.

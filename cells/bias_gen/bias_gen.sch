@@ -30,6 +30,8 @@ T {core diode, 2 tail
 units at 5 uA} 690 -60 0 0 0.2 0.2 {}
 T {sets gm of the core, 1/Rs} 455 100 0 0 0.2 0.2 {}
 T {wire} 815 -110 0 0 0.2 0.2 {}
+T {0.5 pF, bypasses the
+tail bias line} 935 20 0 0 0.2 0.2 {}
 T {0.5 pF, filters
 the reference pin} 1055 -60 0 0 0.2 0.2 {}
 T {IBIAS diode,
@@ -139,6 +141,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 660 -100 0 0 {name=M1 w=4u l=2u ng=2 m=1 model=sg
 C {sg13g2_pr/rppd.sym} 440 170 0 0 {name=R1 w=0.5e-6 l=31u body=VSS model=rppd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cpara.sym} 800 -140 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1040 -110 0 0 {name=C5 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 920 -20 0 0 {name=C6 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 920 -50 0 1 {name=l57 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 920 10 0 1 {name=l58 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -100 0 1 {name=M8 w=4u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 -100 0 0 {name=M9 w=2u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -300 0 1 {name=M10 w=4u l=2u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
