@@ -617,8 +617,9 @@ the reference, except the 2 mVpp burst at ss_hot after idle, which still
 falls steadily (note 7.15). The period-two swing points at a loop that
 corrects too much on each one where the gain law is steepest (about 660
 dB/V at ff_cold, so 1.5 mV of VCTRL moves the gain by 1 dB) and at what
-the loop does during the 1 us zeros. Its cause was not established, and
-no change was tried.
+the loop does during the 1 us zeros. Its cause was not established. It
+is gone with the gate drive of note 7.19 (burst bench at ff_cold, last
+ones within 0.02 dB), whose effect on the law there was not measured.
 
 7.19 Gate drive for the cancelling pair
 ---------------------------------------
@@ -648,5 +649,8 @@ timestep too small at NB, while the 200 mVpp burst from power-up ran.
 A rerun of the first 55 us of that leg stopped at the same instant, and
 the same rerun with 0.5 pF from NB to VSS ran through (scratch reruns of
 the saved deck). The tail bias line had only device capacitance and
-10 fF of wire. bias_gen now bypasses it with that capacitor (C6), and was
-not rerun without it on the other corners.
+10 fF of wire. bias_gen now bypasses it with that capacitor (C6). The
+channel bench at ff_cold and ss_cold and the burst bench at ff_cold had
+run through without it, with every row met (signoff sim in a scratch
+clone); there the 200 mVpp burst acquired in 8.8 us, and its ones no
+longer alternate as in note 7.18.
