@@ -633,16 +633,19 @@ M23 differs from the main triode in threshold only by body effect. VGC
 comes from M24, the same size and current as M23, whose source sits on
 vp, a copy of the core current (M53) in a 175u rppd (R5). VGC - VG is
 501 mV at tt, 557 mV at ss_hot and 421 mV at ff_cold. M38 takes M24's
-current back out of vp, with M37 and M38 4u long against drain error.
-A 110u rppd (R6) in series with M22 holds the top of VGC 104 mV under
-VDD at tt (51 mV at ss_hot, 205 mV at ff_cold), so the top clamp sits
-nearer VDD than the 0.15 V of the swept law. Held IM3 at tt (im3 bench,
-core extracted) is -48.8, -58.9 and -44.2 dBc at 2, 20 and 200 mVpp.
-At the channel's settled VCTRL at tt, a3/a1 of one stage at 200 mVpp is
--0.27 V^-2 with the pair and +2.56 V^-2 without it at equal a1
-(a3_sweep). The loop at 200 mVpp is slower (time constant 6.1 us after
-the step down at tt, against 2.5 us before), but every channel row is
-met at tt and ss_hot.
+current back out of vp, with M37 and M38 4u long against drain error. A
+110u rppd (R6) in series with M22 holds the top of VGC 104 mV under VDD
+at tt (51 mV at ss_hot, 205 mV at ff_cold), so the top clamp sits nearer
+VDD than the 0.15 V of the swept law. Held IM3 at tt (im3 bench, core
+extracted) is -48.8, -58.9 and -44.2 dBc at 2, 20 and 200 mVpp. At the
+im3 bench's settled VCTRL at tt, a3/a1 of one stage at 200 mVpp is -0.27
+V^-2 with the pair and +2.56 V^-2 without it at equal a1 (a3_sweep). The
+deck's VCTRL points were then set to the channel's settled values, and
+that final form did not finish within signoff's 30 minutes in a signoff
+sim at tt run at low priority beside a CI run, so it has no run yet. The
+loop at 200 mVpp is slower (time constant 6.1 us after the step down at
+tt, against 2.5 us before), but every channel row is met at tt and
+ss_hot.
 
 With this gate drive the burst bench at ss_hot stopped at 48.1 us, with a
 timestep too small at NB, while the 200 mVpp burst from power-up ran.
