@@ -288,16 +288,11 @@ agreed among themselves and not with the 10 ns run. Truncation-error
 control alone (trtol 1 and 2 with a 50 ns limit) took longer than the
 5 ns limit, with many rejected steps. The benches keep gear and 5 ns.
 
-Two benches were shortened instead. The legs at 20 and 200 mVpp carry
-no pattern, so they now step at 80 and 105 us and end at 130 us instead
-of 185 us; their start-up is judged up to 80 us as before. The loop
-bench runs its two legs as separate processes for 40 us instead of one
-deck for 60 us, because VCTRL at 35 to 40 us lay within 1.5 mV of its
-value at 55 to 60 us at every corner of the CI run of 54e78f9. The
-channel bench at tt gave the figures of that CI run after the change
-(signoff sim at tt). The burst bench keeps its 200 us idle, about a
-quarter of the whole run's CPU time, because VCTRL reaches its idle
-steady state only 150 to 200 us after a burst at ss_hot.
+Shortening the channel legs at 20 and 200 mVpp to 130 us and running the
+loop bench's two legs as separate 40 us processes gave the same figures
+at tt in a scratch run, but the one CI run that included them also
+carried a new bias_gen and stopped (note 7.18, commit 2d43b9c), so they
+are not in this design yet.
 
 6. Layout
 =========
@@ -440,7 +435,7 @@ not fall far enough below the source at 200 mVpp. The held IM3 at tt is
 extracted. A sweep with
 the gates driven from bench sources found the law that reaches the
 limit: VG from 0.1 V under the source upward at 1.55 V/V of VCTRL, and
-VGC a PTAT 0.5 V above VG. Note 7.18 builds it into bias_gen.
+VGC a PTAT 0.5 V above VG. It is not yet in bias_gen.
 
 7.10 Stage gain row at the converter's top
 ------------------------------------------
@@ -599,7 +594,6 @@ ends (note 7.18).
 All runs of this note were burst benches on the schematics (signoff sim
 in a scratch clone, one corner at a time).
 
-
 7.18 Alternating ones at ff_cold
 --------------------------------
 
@@ -617,43 +611,13 @@ the reference, except the 2 mVpp burst at ss_hot after idle, which still
 falls steadily (note 7.15). The period-two swing points at a loop that
 corrects too much on each one where the gain law is steepest (about 660
 dB/V at ff_cold, so 1.5 mV of VCTRL moves the gain by 1 dB) and at what
-the loop does during the 1 us zeros. Its cause was not established. It
-is gone with the gate drive of note 7.19 (burst bench at ff_cold, last
-ones within 0.02 dB), whose effect on the law there was not measured.
-
-7.19 Gate drive for the cancelling pair
----------------------------------------
-
-The VG and VGC diodes sat on the source replica, so VG could not fall
-under the stage source, and the wider VGC diode put VGC below VG. The VG
-diode M23 now returns to VSS and is 0.5u/16u, so VG runs from 123 mV
-under the stage source to 666 mV over it at tt. The law stays referred
-to ratios, because the stage source follows the replica's I R term and
-M23 differs from the main triode in threshold only by body effect. VGC
-comes from M24, the same size and current as M23, whose source sits on
-vp, a copy of the core current (M53) in a 175u rppd (R5). VGC - VG is
-501 mV at tt, 557 mV at ss_hot and 421 mV at ff_cold. M38 takes M24's
-current back out of vp, with M37 and M38 4u long against drain error. A
-110u rppd (R6) in series with M22 holds the top of VGC 104 mV under VDD
-at tt (51 mV at ss_hot, 205 mV at ff_cold), so the top clamp sits nearer
-VDD than the 0.15 V of the swept law. Held IM3 at tt (im3 bench, core
-extracted) is -48.8, -58.9 and -44.2 dBc at 2, 20 and 200 mVpp. At the
-im3 bench's settled VCTRL at tt, a3/a1 of one stage at 200 mVpp is -0.27
-V^-2 with the pair and +2.56 V^-2 without it at equal a1 (a3_sweep). The
-deck's VCTRL points were then set to the channel's settled values, and
-that final form did not finish within signoff's 30 minutes in a signoff
-sim at tt run at low priority beside a CI run, so it has no run yet. The
-loop at 200 mVpp is slower (time constant 6.1 us after the step down at
-tt, against 2.5 us before), but every channel row is met at tt and
-ss_hot.
-
-With this gate drive the burst bench at ss_hot stopped at 48.1 us, with a
-timestep too small at NB, while the 200 mVpp burst from power-up ran.
-A rerun of the first 55 us of that leg stopped at the same instant, and
-the same rerun with 0.5 pF from NB to VSS ran through (scratch reruns of
-the saved deck). The tail bias line had only device capacitance and
-10 fF of wire. bias_gen now bypasses it with that capacitor (C6). The
-channel bench at ff_cold and ss_cold and the burst bench at ff_cold had
-run through without it, with every row met (signoff sim in a scratch
-clone); there the 200 mVpp burst acquired in 8.8 us, and its ones no
-longer alternate as in note 7.18.
+the loop does during the 1 us zeros. Its cause was not established. With
+a bias_gen that builds the gate-drive law of note 7.9 (VG diode returned
+to VSS, VGC from an equal diode on a PTAT node, 0.5 pF on NB), the CI
+run of commit 2d43b9c acquired every burst at the four corners within
+31.1 us, the 200 mVpp burst at ff_cold in 8.8 us with its last ones
+within 0.02 dB, and make im3_compare on commit 6b80fb4 gave a held IM3
+at tt of -43.2 dBc with the cancelling pair against -28.9 dBc without
+it. That CI run stopped with a timestep too small in the channel and
+loop benches at ss_hot (10.9 us, node sp) and in the im3 bench at tt
+(32.2 us), so that bias_gen is not in this design yet.
