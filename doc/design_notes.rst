@@ -620,6 +620,7 @@ within 0.02 dB, and make im3_compare on commit 6b80fb4 gave a held IM3
 at tt of -43.2 dBc with the cancelling pair against -28.9 dBc without
 it. That CI run stopped with a timestep too small in the channel and
 loop benches at ss_hot (10.9 us, node sp) and in the im3 bench at tt
-(32.2 us), and reruns of those legs and of the burst leg of note 7.19's
-stop with itl4 = 50 stopped at the same instants, so that bias_gen is
-not in this design yet.
+(32.2 us). Without the 0.5 pF on NB the 200 mVpp burst at ss_hot had
+stopped at 48.1 us on NB. Reruns of those three legs with itl4 = 50
+stopped at the same instants, so that bias_gen is not in this design
+yet.
