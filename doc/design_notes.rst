@@ -625,6 +625,6 @@ stopped at 48.1 us on NB. Reruns of those three legs with itl4 = 50
 stopped at the same instants. Reruns with every node saved showed, in
 the last three 5 ns steps before the channel and im3 stops, the first
 output inverter N1 of the demodulator moving by 0.31 V (channel leg at
-ss_hot) and the peak detector's carrier-gate nodes GX and GB by 0.54 and 0.19 V (im3
-leg at tt, with N1 by 0.14 V), as in note 7.14, and not a node of
-bias_gen. So that bias_gen is not in this design yet.
+ss_hot) and the peak detector's carrier-gate nodes GX and GB by 0.54 and
+0.19 V (im3 leg at tt, with N1 by 0.14 V), as in note 7.14, and not a
+node of bias_gen. So that bias_gen is not in this design yet.
