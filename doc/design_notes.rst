@@ -627,6 +627,7 @@ the last three 5 ns steps before the channel and im3 stops, the first
 output inverter N1 of the demodulator moving by 0.31 V (channel leg at
 ss_hot) and the peak detector's carrier-gate nodes GX and GB by 0.54 and
 0.19 V (im3 leg at tt, with N1 by 0.14 V), as in note 7.14, and not a
-node of bias_gen. With 5 fF more on GA, GB and GX and 10 fF instead of 5
-fF on N1, the im3 leg stopped at 28.1 us on the demodulator's bias line
-instead (scratch rerun). So that bias_gen is not in this design yet.
+node of bias_gen. With 5 fF on each of GA, GB and GX and 10 fF instead
+of 5 fF on N1, the im3 leg stopped at 28.1 us on the demodulator's bias
+line instead (scratch rerun). So that bias_gen is not in this design
+yet.
