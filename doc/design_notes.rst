@@ -276,17 +276,19 @@ under the clamp at every corner, and the same 20 ff_cold samples read
 The CI run of 54e78f9 took about 55 minutes on eight cores, against an
 aim of 30. The whole-channel transients set that time. At the 5 ns step
 limit one channel costs about 3.4 s of CPU per microsecond simulated (a
-scratch leg at ff_cold on an idle machine), and the channel, burst,
-loop, pattern and im3 benches together simulate about 5.8 ms of channel
-time over their corners and samples, which is close to eight cores for
-the 2451 s that the spec group took. Two cheaper settings were tried on
-scratch legs and were not kept. Trapezoidal integration with a 10 ns
-limit halved the time and gave the 5 ns figures at tt, but at ff_cold
-the 200 mVpp leg's start-up took 19.1 us against 11.4 us. A 25 us rerun
-of that leg with gear at 2.5 ns, gear at 5 ns and trapezoidal at 5 ns
-agreed among themselves and not with the 10 ns run. Truncation-error
-control alone (trtol 1 and 2 with a 50 ns limit) took longer than the
-5 ns limit, with many rejected steps. The benches keep gear and 5 ns.
+scratch leg at ff_cold, 85 s of wall time for 25 us, run beside three
+others), and the channel, burst, loop, pattern and im3 benches together
+simulate about 5.8 ms of channel time over their corners and samples,
+which is close to eight cores for the 2451 s that the spec group took.
+Two cheaper settings were tried on scratch legs and were not kept.
+Trapezoidal integration with a 10 ns limit halved the time and gave the
+5 ns figures at tt, but at ff_cold the 200 mVpp leg's start-up took 19.1
+us against 11.4 us. A 25 us rerun of that leg with gear at 2.5 ns, gear
+at 5 ns and trapezoidal at 5 ns agreed among themselves and not with the
+10 ns run. Truncation-error control alone (trtol 1 and 2 with a 50 ns
+limit) needed 9278 and 6956 time points for those 25 us, against 5070 at
+the 5 ns limit, with 3136 and 2374 steps rejected. The benches keep gear
+and 5 ns.
 
 Shortening the channel legs at 20 and 200 mVpp to 130 us and running the
 loop bench's two legs as separate 40 us processes gave the same figures
@@ -604,30 +606,32 @@ alternate, one above and the next below the reference (+1.44, -1.84,
 +1.29, -1.67 dB from 12.5 us on), decaying slowly to +0.64 and -1.03 dB
 when the window ends. The burst from power-up in the same leg ends the
 same way (-0.88 and +0.51 dB), so the reference is the mean of an
-alternation, and the CI run of 55f3a56 shows it too with slightly
-smaller swings (-0.90 and +0.57 dB at the end). No other leg alternates.
-Everywhere else the last six ones of both bursts lie within 0.06 dB of
-the reference, except the 2 mVpp burst at ss_hot after idle, which still
-falls steadily (note 7.15). The period-two swing points at a loop that
-corrects too much on each one where the gain law is steepest (about 660
-dB/V at ff_cold, so 1.5 mV of VCTRL moves the gain by 1 dB) and at what
-the loop does during the 1 us zeros. Its cause was not established. With
-a bias_gen that builds the gate-drive law of note 7.9 (VG diode returned
-to VSS, VGC from an equal diode on a PTAT node, 0.5 pF on NB), the CI
-run of commit 2d43b9c acquired every burst at the four corners within
-31.1 us, the 200 mVpp burst at ff_cold in 8.8 us with its last ones
-within 0.02 dB, and make im3_compare on commit 6b80fb4 gave a held IM3
-at tt of -43.2 dBc with the cancelling pair against -28.9 dBc without
-it. That CI run stopped with a timestep too small in the channel and
-loop benches at ss_hot (10.9 us, node sp) and in the im3 bench at tt
-(32.2 us). Without the 0.5 pF on NB the 200 mVpp burst at ss_hot had
-stopped at 48.1 us on NB. Reruns of those three legs with itl4 = 50
-stopped at the same instants. Reruns with every node saved showed, in
-the last three 5 ns steps before the channel and im3 stops, the first
-output inverter N1 of the demodulator moving by 0.31 V (channel leg at
-ss_hot) and the peak detector's carrier-gate nodes GX and GB by 0.54 and
-0.19 V (im3 leg at tt, with N1 by 0.14 V), as in note 7.14, and not a
-node of bias_gen. With 5 fF on each of GA, GB and GX and 10 fF instead
-of 5 fF on N1, the im3 leg stopped at 28.1 us on the demodulator's bias
-line instead (scratch rerun). So that bias_gen is not in this design
-yet.
+alternation, and the CI run of 13d7f73, whose circuits are those of
+55f3a56, shows it too with slightly smaller swings (-0.90 and +0.57 dB
+at the end). No other leg alternates. Everywhere else the last six ones
+of both bursts lie within 0.06 dB of the reference, except the 2 mVpp
+burst at ss_hot after idle, which still falls steadily (note 7.15). The
+period-two swing points at a loop that corrects too much on each one
+where the gain law is steepest (about 660 dB/V at ff_cold, so 1.5 mV of
+VCTRL moves the gain by 1 dB) and at what the loop does during the 1 us
+zeros. Its cause was not established. With a bias_gen that builds the
+gate-drive law of note 7.9 (VG diode returned to VSS, VGC from an equal
+diode on a PTAT node, 0.5 pF on NB), the CI run of commit 2d43b9c
+acquired every burst at the four corners within 31.1 us, the 200 mVpp
+burst at ff_cold in 8.8 us with its last ones within 0.02 dB, and make
+im3_compare on commit 6b80fb4 gave a held IM3 at tt of -43.2 dBc with
+the cancelling pair against -28.9 dBc without it. That CI run stopped
+with a timestep too small in the channel and loop benches at ss_hot
+(10.9 us, node sp) and in the im3 bench at tt (32.2 us). Without the 0.5
+pF on NB the 200 mVpp burst at ss_hot had stopped at 48.1 us on NB.
+Reruns of the channel leg, the im3 leg and that burst leg with itl4 = 50
+stopped at the same instants; the loop leg, whose circuit and input
+match the channel leg's for its 40 us, was not rerun. Reruns with every
+node saved showed, in the last three 5 ns steps before the channel and
+im3 stops, the first output inverter N1 of the demodulator moving by
+0.31 V (channel leg at ss_hot) and the peak detector's carrier-gate
+nodes GX and GB by 0.54 and 0.19 V (im3 leg at tt, with N1 by 0.14 V),
+as in note 7.14, and not a node of bias_gen. With 5 fF on each of GA, GB
+and GX and 10 fF instead of 5 fF on N1, the im3 leg stopped at 28.1 us
+on the demodulator's bias line instead (scratch rerun). So that bias_gen
+is not in this design yet.
