@@ -9,9 +9,13 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import channel_post  # noqa: E402
 import legs  # noqa: E402
+import stimulus  # noqa: E402
 
 # leg: threshold code pins C0 C1 C2; code 100 on a and b, 111 on c
 CODES = {"a": "0 0 vdd", "b": "0 0 vdd", "c": "vdd vdd vdd"}
+
+# supply current while leg a receives the pattern, and the others settled
+IDD_WINDOWS = {"a": (90e-6, 120e-6), "b": (50e-6, 80e-6), "c": (50e-6, 80e-6)}
 
 DECK = """Channel leg {leg}: power-up, steps{pattern}
 {includes}
@@ -25,10 +29,9 @@ X vdd amp_{leg} dif dout vctrl {codes} channel_leg
 .save v(dif) v(dout) v(vctrl) i(vdd)
 
 .control
-tran 5n 185u 0 5n
+tran 5n {end} 0 5n
 
-* supply current while leg a receives the pattern
-meas tran idd avg i(vdd) from=90u to=120u
+meas tran idd avg i(vdd) from={idd_from} to={idd_to}
 let idd_ua = -idd * 1e6
 echo "idd_ua = $&idd_ua"
 set wr_singlescale
@@ -42,9 +45,11 @@ wrdata channel_{leg}.txt v(dif) v(dout) v(vctrl)
 def main():
     decks = {}
     for leg, codes in CODES.items():
+        start, stop = IDD_WINDOWS[leg]
         decks[f"channel_{leg}"] = DECK.format(
             leg=leg, codes=codes, includes=legs.includes(), root=legs.ROOT,
-            pattern=", 32-bit pattern" if leg == "a" else "")
+            pattern=", 32-bit pattern" if leg == "a" else "",
+            end=f"{stimulus.steps(leg)[2]:.6g}", idd_from=f"{start:.6g}", idd_to=f"{stop:.6g}")
     logs = legs.run(decks)
 
     current = {leg: legs.echoed(logs[f"channel_{leg}"], "idd_ua") for leg in CODES}

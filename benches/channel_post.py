@@ -51,8 +51,9 @@ def figures(run, vdd):
     vctrl = {}
     for leg in LEGS:
         t_env, env = envelopes[leg]
-        before[leg] = m.settled(t_env, env, s.STEP1_S, s.SETTLE_S)
-        vctrl[leg] = m.settled(data[leg]["time"], data[leg]["v(vctrl)"], s.STEP1_S, s.SETTLE_S)
+        step1 = s.steps(leg)[0]
+        before[leg] = m.settled(t_env, env, step1, s.SETTLE_S)
+        vctrl[leg] = m.settled(data[leg]["time"], data[leg]["v(vctrl)"], step1, s.SETTLE_S)
         figure(f"out_{leg}_mvpp", before[leg] * 1e3)
         figure(f"vctrl_{leg}_mv", vctrl[leg] * 1e3)
     figure("window_db", m.window_db(list(before.values())))
@@ -62,7 +63,7 @@ def figures(run, vdd):
     startup = {}
     for leg in LEGS:
         t_env, env = envelopes[leg]
-        reference = m.settled(t_env, env, s.END_S, s.SETTLE_S)
+        reference = m.settled(t_env, env, s.steps(leg)[2], s.SETTLE_S)
         try:
             startup[leg] = m.startup_time(t_env, env, 0.0, s.PREAMBLE_S, reference)
             figure(f"startup_{leg}_us", startup[leg] * 1e6)
@@ -78,8 +79,9 @@ def figures(run, vdd):
     overshoot = {}
     for leg in LEGS:
         t_env, env = envelopes[leg]
-        for start, stop in ((s.STEP1_S, s.STEP2_S), (s.STEP2_S, s.END_S)):
-            tag = f"{leg}_{int(round(start * 1e6))}"
+        step1, step2, end = s.steps(leg)
+        for order, (start, stop) in enumerate(((step1, step2), (step2, end)), 1):
+            tag = f"{leg}_{order}"
             overshoot[tag] = m.overshoot_db(t_env, env, start, stop, before[leg])
             figure(f"overshoot_{tag}_db", overshoot[tag])
             try:
@@ -93,8 +95,8 @@ def figures(run, vdd):
     figure("overshoot_db", max(overshoot.values()))
 
     # leg c runs at threshold code 111, and steps down first
-    if "c_135" in settle:
-        figure("settle_code7_us", settle["c_135"] * 1e6)
+    if "c_1" in settle:
+        figure("settle_code7_us", settle["c_1"] * 1e6)
 
     # ASK pattern at 2 mVpp
     latency, correct = received(data["a"]["time"], data["a"]["v(dout)"], vdd)

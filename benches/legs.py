@@ -34,34 +34,84 @@ def includes():
     return "\n".join(f".include {path}" for path in files)
 
 
+# lines of an ngspice log that mean a run did not finish as written
+FAILURE_MARKS = ("Error", "error:", "Simulation interrupted",
+                 "Timestep too small", "simulation(s) aborted")
+
+
+def log_failed(text):
+    """True if an ngspice log is empty or shows an error or a transient that
+    stopped early."""
+    return not text.strip() or any(mark in text for mark in FAILURE_MARKS)
+
+
+# A leg whose transient stops on a timestep too small is run once more with
+# a tighter relative tolerance. Such stops come at slicer and carrier-gate
+# edges and move with any small change of the time steps; the rerun is more
+# accurate than the first run, never less, and a second stop fails the bench.
+RELTOL       = "reltol=1e-3"
+RELTOL_RERUN = "reltol=8e-4"
+
+
+def stopped(text):
+    """True if an ngspice log shows a transient stopped on its time step."""
+    return "Timestep too small" in text
+
+
+def tightened(text):
+    """The deck text with the rerun's relative tolerance; None if it has none."""
+    lines = text.splitlines(keepends=True)
+    hits = [i for i, line in enumerate(lines)
+            if line.lower().startswith(".option") and RELTOL in line]
+    if len(hits) != 1:
+        return None
+    lines[hits[0]] = lines[hits[0]].replace(RELTOL, RELTOL_RERUN)
+    return "".join(lines)
+
+
+def start(workdir, name, text):
+    deck = os.path.join(workdir, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    log = open(os.path.join(workdir, f"{name}.log"), "w")
+    return subprocess.Popen(["ngspice", "-b", deck], cwd=workdir,
+                            stdout=log, stderr=subprocess.STDOUT), log
+
+
+def finish(workdir, jobs):
+    """Wait for {name: (job, log)}; return {name: (status, log text)}."""
+    result = {}
+    for name, (job, log) in jobs.items():
+        status = job.wait()
+        log.close()
+        with open(os.path.join(workdir, f"{name}.log")) as handle:
+            result[name] = (status, handle.read())
+    return result
+
+
 def run(decks):
     """Run {name: deck text} in SIGNOFF_DIR; return {name: log text}.
 
-    Every run must end with status 0 and without an ngspice error line, or
-    the bench stops with a non-zero exit.
+    Every run must end with status 0, without an ngspice error line and
+    without a transient that stopped early, or the bench stops with a
+    non-zero exit. A run that stopped on its time step is run once more at
+    the tighter tolerance, and its first log is kept as name.stopped.log.
     """
     workdir = os.environ["SIGNOFF_DIR"]
     spiceinit(workdir)
-    jobs = {}
-    for name, text in decks.items():
-        deck = os.path.join(workdir, f"{name}.sp")
-        with open(deck, "w") as handle:
-            handle.write(text)
-        log = open(os.path.join(workdir, f"{name}.log"), "w")
-        jobs[name] = (subprocess.Popen(["ngspice", "-b", deck], cwd=workdir,
-                                       stdout=log, stderr=subprocess.STDOUT), log)
-    failed = []
-    for name, (job, log) in jobs.items():
-        if job.wait() != 0:
-            failed.append(name)
-        log.close()
-    logs = {name: open(os.path.join(workdir, f"{name}.log")).read() for name in decks}
-    for name, text in logs.items():
-        if "Error" in text or "error:" in text or "Simulation interrupted" in text:
-            failed.append(name)
+    done = finish(workdir, {name: start(workdir, name, text) for name, text in decks.items()})
+    rerun = {}
+    for name, (status, text) in done.items():
+        if stopped(text) and tightened(decks[name]) is not None:
+            os.replace(os.path.join(workdir, f"{name}.log"),
+                       os.path.join(workdir, f"{name}.stopped.log"))
+            print(f"{name}: transient stopped on a timestep too small; run again at {RELTOL_RERUN}")
+            rerun[name] = start(workdir, name, tightened(decks[name]))
+    done.update(finish(workdir, rerun))
+    failed = [name for name, (status, text) in done.items() if status != 0 or log_failed(text)]
     if failed:
-        raise SystemExit(f"ngspice failed in {', '.join(sorted(set(failed)))}; see the .log files in {workdir}")
-    return logs
+        raise SystemExit(f"ngspice failed in {', '.join(sorted(failed))}; see the .log files in {workdir}")
+    return {name: text for name, (status, text) in done.items()}
 
 
 def echoed(log, name):

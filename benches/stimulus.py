@@ -18,9 +18,6 @@ BIT_S      = 1e-6
 EDGE_S     = 20e-9
 RAMP_S     = 1e-6
 PREAMBLE_S = 80e-6
-STEP1_S    = 135e-6
-STEP2_S    = 160e-6
-END_S      = 185e-6
 SETTLE_S   = 5e-6
 
 PREAMBLE = [1, 0, 1, 0, 1, 0, 1, 0]
@@ -35,13 +32,24 @@ BURST_END_S  = 300e-6
 IDLE_CHECK_S = 10e-6
 
 # ------------------------------------------------------------------
-# Inputs: name, amplitude before, between and after the steps (Vpp)
+# Inputs: name, amplitude before, between and after the steps (Vpp),
+# keyed, and the times of the two steps and of the end
 # ------------------------------------------------------------------
+# The legs without the pattern step once acquisition is judged, at the
+# preamble's start, so that they end 55 us before the pattern leg.
 INPUTS = [
-    ("a", 2e-3,   4e-3,   2e-3,   True),
-    ("b", 20e-3,  40e-3,  20e-3,  False),
-    ("c", 200e-3, 100e-3, 200e-3, False),
+    ("a", 2e-3,   4e-3,   2e-3,   True,  (135e-6, 160e-6, 185e-6)),
+    ("b", 20e-3,  40e-3,  20e-3,  False, (80e-6,  105e-6, 130e-6)),
+    ("c", 200e-3, 100e-3, 200e-3, False, (80e-6,  105e-6, 130e-6)),
 ]
+
+
+def steps(leg):
+    """First step, second step and end of one leg of the channel bench."""
+    for name, *_, times in INPUTS:
+        if name == leg:
+            return times
+    raise KeyError(leg)
 
 
 def bits():
@@ -49,7 +57,7 @@ def bits():
     return PREAMBLE + PATTERN
 
 
-def envelope_points(vpp_start, vpp_mid, vpp_end, keyed):
+def envelope_points(vpp_start, vpp_mid, vpp_end, keyed, times):
     """PWL (time, peak amplitude) pairs of one input."""
     peak = [v / 2 for v in (vpp_start, vpp_mid, vpp_end)]
     points = [(0.0, peak[0])]
@@ -66,9 +74,10 @@ def envelope_points(vpp_start, vpp_mid, vpp_end, keyed):
         for index, bit in enumerate(bits()):
             move(PREAMBLE_S + index * BIT_S, peak[0] * bit)
         move(PATTERN_S + len(PATTERN) * BIT_S, peak[0])
-    move(STEP1_S, peak[1])
-    move(STEP2_S, peak[2])
-    points.append((END_S, level))
+    step1, step2, end = times
+    move(step1, peak[1])
+    move(step2, peak[2])
+    points.append((end, level))
     return points
 
 
@@ -108,8 +117,8 @@ def spice_lines(bench):
         "* ------------------------------------------------------------------",
     ]
     if bench == "channel":
-        for name, start, mid, end, keyed in INPUTS:
-            lines.append(pwl(name, envelope_points(start, mid, end, keyed)))
+        for name, start, mid, end, keyed, times in INPUTS:
+            lines.append(pwl(name, envelope_points(start, mid, end, keyed, times)))
     elif bench == "burst":
         lines.append(pwl("d", burst_points(2e-3)))
         lines.append(pwl("e", burst_points(200e-3)))

@@ -15,7 +15,7 @@ T {VCM and source replica} 2420 -480 0 0 0.3 0.3 {}
 T {VCTRL precharge to the onset} -480 420 0 0 0.3 0.3 {}
 T {VCTRL clamp at the top of the gain range} 180 420 0 0 0.3 0.3 {}
 T {gain converter referred to VZ} 1480 420 0 0 0.3 0.3 {}
-T {VG and VGC diodes, replica sink} 2080 420 0 0 0.3 0.3 {}
+T {VG and VGC diodes, PTAT shift of VGC} 2080 420 0 0 0.3 0.3 {}
 T {VZ divider} 3000 420 0 0 0.3 0.3 {}
 T {weak pull-up, long
 channel, under 1 uA} 30 -262 0 0 0.2 0.2 {}
@@ -30,6 +30,8 @@ T {core diode, 2 tail
 units at 5 uA} 690 -60 0 0 0.2 0.2 {}
 T {sets gm of the core, 1/Rs} 455 100 0 0 0.2 0.2 {}
 T {wire} 815 -110 0 0 0.2 0.2 {}
+T {0.5 pF, bypasses the
+tail bias line} 935 20 0 0 0.2 0.2 {}
 T {0.5 pF, filters
 the reference pin} 1055 -60 0 0 0.2 0.2 {}
 T {IBIAS diode,
@@ -96,17 +98,24 @@ T {converter tail, one unit
 caps the VG current} 1730 1160 0 0 0.2 0.2 {}
 T {converter current into
 the VG diode} 2170 655 0 0 0.2 0.2 {}
-T {VG diode on the source replica,
-overdrive follows sqrt of current} 2170 840 0 0 0.2 0.2 {}
+T {VG diode to VSS, long so that VG
+runs from 0.1 V under the stage
+source to 0.6 V over it} 2170 840 0 0 0.2 0.2 {}
 T {converter current into
-the VGC diode} 2430 655 0 0 0.2 0.2 {}
-T {VGC diode, wider for
-lower overdrive} 2430 840 0 0 0.2 0.2 {}
-T {takes both diode currents
-back out of the replica, 2:1} 2610 1000 0 1 0.2 0.2 {}
+the VGC diode} 2430 640 0 0 0.2 0.2 {}
+T {soft top of VGC, M22 leaves
+saturation 0.1 V under VDD} 2600 745 0 0 0.2 0.2 {}
+T {VGC diode, same as M23, so
+VGC - VG = V(vp)} 2430 840 0 0 0.2 0.2 {}
+T {takes the VGC diode current
+back out of vp, long for
+low drain error} 2610 1000 0 1 0.2 0.2 {}
 T {copy of the converter
-current for the replica sink} 2870 655 0 0 0.2 0.2 {}
+current for the vp sink} 2870 655 0 0 0.2 0.2 {}
 T {sink mirror diode} 2870 1000 0 0 0.2 0.2 {}
+T {core current into vp} 3330 655 0 0 0.2 0.2 {}
+T {PTAT shift of VGC, core current
+times rppd, 0.5 V at 27 C} 3335 960 0 0 0.2 0.2 {}
 T {upper leg of the converter
 zero, VZ near 0.65 VDD} 3075 760 0 0 0.2 0.2 {}
 T {lower leg, 3 uA in the
@@ -132,6 +141,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 660 -100 0 0 {name=M1 w=4u l=2u ng=2 m=1 model=sg
 C {sg13g2_pr/rppd.sym} 440 170 0 0 {name=R1 w=0.5e-6 l=31u body=VSS model=rppd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cpara.sym} 800 -140 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1040 -110 0 0 {name=C5 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 920 -20 0 0 {name=C6 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 920 -50 0 1 {name=l57 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 920 10 0 1 {name=l58 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -100 0 1 {name=M8 w=4u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 -100 0 0 {name=M9 w=2u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -300 0 1 {name=M10 w=4u l=2u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -165,13 +177,24 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1900 800 0 1 {name=M18 w=40u l=1u ng=8 m=1 model=
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 960 0 1 {name=M31 w=40u l=1u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1120 0 0 {name=M19 w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2140 620 0 0 {name=M21 w=16u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2140 800 0 0 {name=M23 w=0.5u l=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2140 800 0 0 {name=M23 w=0.5u l=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 620 0 0 {name=M22 w=16u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 800 0 0 {name=M24 w=2u l=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2660 960 0 1 {name=M38 w=8u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2840 960 0 0 {name=M37 w=4u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 800 0 0 {name=M24 w=0.5u l=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2660 960 0 1 {name=M38 w=4u l=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2840 960 0 0 {name=M37 w=4u l=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2840 620 0 0 {name=M36 w=16u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 3060 700 0 0 {name=R3 w=0.5e-6 l=270u body=VSS model=rppd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2580 760 0 0 {name=R6 w=0.5e-6 l=110u body=VSS model=rppd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 620 0 0 {name=M53 w=4u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3320 960 0 0 {name=R5 w=0.5e-6 l=175u body=VSS model=rppd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2160 860 0 0 {name=l49 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 670 0 1 {name=l50 sig_type=std_logic lab=vgt}
+C {lab_pin.sym} 2580 730 0 1 {name=l51 sig_type=std_logic lab=vgt}
+C {lab_pin.sym} 2580 790 0 1 {name=l52 sig_type=std_logic lab=VGC}
+C {lab_pin.sym} 3280 620 0 0 {name=l53 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 3320 700 0 1 {name=l54 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 3320 930 0 1 {name=l55 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 3320 1300 0 1 {name=l56 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 3060 1270 0 0 {name=R4 w=0.5e-6 l=500u body=VSS model=rppd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -60 -300 0 0 {name=l1 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -60 -100 0 0 {name=l2 sig_type=std_logic lab=NB}
@@ -217,7 +240,7 @@ C {lab_pin.sym} 2080 620 0 0 {name=l41 sig_type=std_logic lab=pe}
 C {lab_pin.sym} 2260 800 0 1 {name=l42 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2340 620 0 0 {name=l43 sig_type=std_logic lab=pe}
 C {lab_pin.sym} 2520 800 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2640 880 0 1 {name=l45 sig_type=std_logic lab=vsr}
+C {lab_pin.sym} 2640 880 0 1 {name=l45 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 2780 910 0 0 {name=l46 sig_type=std_logic lab=is}
 C {lab_pin.sym} 2780 620 0 0 {name=l47 sig_type=std_logic lab=pe}
 C {lab_pin.sym} 3060 800 0 0 {name=l48 sig_type=std_logic lab=vz}
@@ -487,11 +510,11 @@ N 2120 800 2100 800 {lab=VG}
 N 2100 800 2100 720 {lab=VG}
 N 2100 720 2160 720 {lab=VG}
 N 2160 800 2260 800 {lab=VSS}
-N 2160 830 2160 880 {lab=vsr}
+N 2160 830 2160 860 {lab=VSS}
 N 2420 500 2420 590 {lab=VDD}
 N 2420 620 2420 590 {lab=VDD}
 N 2380 620 2340 620 {lab=pe}
-N 2420 650 2420 700 {lab=VGC}
+N 2420 650 2420 670 {lab=vgt}
 N 2420 700 2420 720 {lab=VGC}
 N 2420 720 2420 770 {lab=VGC}
 N 2420 700 2480 700 {lab=VGC}
@@ -499,10 +522,9 @@ N 2380 800 2360 800 {lab=VGC}
 N 2360 800 2360 720 {lab=VGC}
 N 2360 720 2420 720 {lab=VGC}
 N 2420 800 2520 800 {lab=VSS}
-N 2420 830 2420 880 {lab=vsr}
-N 2160 880 2420 880 {lab=vsr}
-N 2420 880 2640 880 {lab=vsr}
-N 2640 880 2640 930 {lab=vsr}
+N 2420 830 2420 880 {lab=vp}
+N 2420 880 2640 880 {lab=vp}
+N 2640 880 2640 930 {lab=vp}
 N 2640 960 2640 990 {lab=VSS}
 N 2640 990 2640 1300 {lab=VSS}
 N 2680 960 2780 960 {lab=is}
@@ -519,3 +541,8 @@ N 2860 990 2860 1300 {lab=VSS}
 N 3060 500 3060 670 {lab=VDD}
 N 3060 730 3060 800 {lab=vz}
 N 3060 800 3060 1240 {lab=vz}
+N 3060 500 3320 500 {lab=VDD}
+N 3320 500 3320 590 {lab=VDD}
+N 3320 620 3320 590 {lab=VDD}
+N 3320 650 3320 700 {lab=vp}
+N 3320 990 3320 1300 {lab=VSS}

@@ -1,0 +1,58 @@
+# ------------------------------------------------------------------
+# test_legs.py
+# Tests of the log check of the command benches
+# ------------------------------------------------------------------
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import legs  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def text(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+def test_finished_run_passes():
+    assert not legs.log_failed(text("ngspice_log_ok.txt"))
+
+
+def test_stopped_transient_fails():
+    # a stopped transient may still print data rows and later commands
+    assert legs.log_failed(text("ngspice_log_stopped.txt"))
+
+
+def test_error_line_fails():
+    assert legs.log_failed(text("ngspice_log_ok.txt") + "\nError: no such vector v(dif)\n")
+
+
+def test_empty_log_fails():
+    assert legs.log_failed("")
+    assert legs.log_failed("\n  \n")
+
+
+def test_stop_is_told_from_other_failures():
+    assert legs.stopped(text("ngspice_log_stopped.txt"))
+    assert not legs.stopped(text("ngspice_log_ok.txt"))
+    assert not legs.stopped("Error: no such vector v(dif)\n")
+
+
+DECK = "leg\n.option method=gear reltol=1e-3 rshunt=1e12\n.control\ntran 5n 40u 0 5n\n.endc\n.end\n"
+
+
+def test_rerun_tightens_the_tolerance_only():
+    rerun = legs.tightened(DECK)
+    assert ".option method=gear reltol=8e-4 rshunt=1e12\n" in rerun
+    assert "reltol=1e-3" not in rerun
+    assert rerun.replace("reltol=8e-4", "reltol=1e-3") == DECK
+
+
+def test_no_rerun_without_one_tolerance_line():
+    assert legs.tightened(DECK.replace("reltol=1e-3", "reltol=1e-4")) is None
+    assert legs.tightened(DECK.replace(".control", ".option reltol=1e-3\n.control")) is None
+    assert legs.tightened("") is None
