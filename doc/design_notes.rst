@@ -290,11 +290,16 @@ limit) needed 9278 and 6956 time points for those 25 us, against 5070 at
 the 5 ns limit, with 3136 and 2374 steps rejected. The benches keep gear
 and 5 ns.
 
-Shortening the channel legs at 20 and 200 mVpp to 130 us and running the
-loop bench's two legs as separate 40 us processes gave the same figures
-at tt in a scratch run, but the one CI run that included them also
-carried a new bias_gen and stopped (note 7.18, commit 2d43b9c), so they
-are not in this design yet.
+Two benches were shortened instead. The legs at 20 and 200 mVpp carry
+no pattern, so they now step at 80 and 105 us and end at 130 us instead
+of 185 us; their start-up is judged up to 80 us as before. The loop
+bench runs its two legs as separate processes for 40 us instead of one
+deck for 60 us, because VCTRL at 35 to 40 us lay within 1.5 mV of its
+value at 55 to 60 us at every corner of the CI run of 54e78f9. The
+channel bench at tt gave the figures of that CI run after the change
+(signoff sim at tt). The burst bench keeps its 200 us idle, about a
+quarter of the whole run's CPU time, because VCTRL reaches its idle
+steady state only 150 to 200 us after a burst at ss_hot.
 
 6. Layout
 =========
@@ -437,7 +442,7 @@ not fall far enough below the source at 200 mVpp. The held IM3 at tt is
 extracted. A sweep with
 the gates driven from bench sources found the law that reaches the
 limit: VG from 0.1 V under the source upward at 1.55 V/V of VCTRL, and
-VGC a PTAT 0.5 V above VG. It is not yet in bias_gen.
+VGC a PTAT 0.5 V above VG. Note 7.19 builds it into bias_gen.
 
 7.10 Stage gain row at the converter's top
 ------------------------------------------
@@ -633,5 +638,76 @@ im3 stops, the first output inverter N1 of the demodulator moving by
 nodes GX and GB by 0.54 and 0.19 V (im3 leg at tt, with N1 by 0.14 V),
 as in note 7.14, and not a node of bias_gen. With 5 fF on each of GA, GB
 and GX and 10 fF instead of 5 fF on N1, the im3 leg stopped at 28.1 us
-on the demodulator's bias line instead (scratch rerun). So that bias_gen
-is not in this design yet.
+on the demodulator's bias line instead (scratch rerun). Note 7.20 takes
+up these stops.
+
+7.19 Gate drive for the cancelling pair
+---------------------------------------
+
+The VG and VGC diodes sat on the source replica, so VG could not fall
+under the stage source, and the wider VGC diode put VGC below VG. The VG
+diode M23 now returns to VSS and is 0.5u/16u, so VG runs from 123 mV
+under the stage source to 666 mV over it at tt. The law stays referred
+to ratios, because the stage source follows the replica's I R term and
+M23 differs from the main triode in threshold only by body effect. VGC
+comes from M24, the same size and current as M23, whose source sits on
+vp, a copy of the core current (M53) in a 175u rppd (R5). VGC - VG is
+501 mV at tt, 557 mV at ss_hot and 421 mV at ff_cold. M38 takes M24's
+current back out of vp, with M37 and M38 4u long against drain error. A
+110u rppd (R6) in series with M22 holds the top of VGC 104 mV under VDD
+at tt (51 mV at ss_hot, 205 mV at ff_cold), so the top clamp sits nearer
+VDD than the 0.15 V of the swept law. Held IM3 at tt (im3 bench, core
+extracted) is -48.8, -58.9 and -44.2 dBc at 2, 20 and 200 mVpp. At the
+im3 bench's settled VCTRL at tt, a3/a1 of one stage at 200 mVpp is -0.27
+V^-2 with the pair and +2.56 V^-2 without it at equal a1 (a3_sweep). With
+the deck's VCTRL points set to the channel's settled values at tt (0.721,
+0.668 and 0.561 V), the a3_sweep bench gives a3/a1 of -2.41, -0.18 and
+-0.27 V^-2 with the pair and -2.51, -0.56 and +3.33 V^-2 without it at
+equal a1, for 2, 20 and 200 mVpp (signoff sim at tt on commit 71088d3,
+vga_stage extracted and bias_gen a schematic; about 5 minutes). The
+loop at 200 mVpp is slower (time constant 6.1 us after the step down at
+tt, against 2.5 us before), but every channel row is met at tt and
+ss_hot.
+
+With this gate drive the burst bench at ss_hot stopped at 48.1 us, with a
+timestep too small at NB, while the 200 mVpp burst from power-up ran.
+A rerun of the first 55 us of that leg stopped at the same instant, and
+the same rerun with 0.5 pF from NB to VSS ran through (scratch reruns of
+the saved deck). The tail bias line had only device capacitance and
+10 fF of wire. bias_gen now bypasses it with that capacitor (C6). The
+channel bench at ff_cold and ss_cold and the burst bench at ff_cold had
+run through without it, with every row met (signoff sim in a scratch
+clone); there the 200 mVpp burst acquired in 8.8 us, and its ones no
+longer alternate as in note 7.18.
+
+7.20 Timestep stops answered by a rerun
+---------------------------------------
+
+With the circuits of commit 2d43b9c, signoff sim stopped the loop bench
+at ss_hot (leg lo, 10.92 us) and the im3 bench at tt (leg b, 32.19 us)
+with a timestep too small, at the instants of the CI run of 2d43b9c.
+Newton failed at every step down to 6e-21 s, so the step was not simply
+too long for an edge. Scratch reruns of the saved loop deck to 11.3 us ran
+through with any of these: a 2 ns step limit, reltol 1e-4 or 8e-4,
+chgtol 1e-15 or 1e-16, trapezoidal integration, abstol 1e-10, vntol
+1e-5, rshunt 1e10, 10 fF instead of 5 fF on N1, an ideal 100 kOhm in
+place of the kick resistor, or ideal capacitors for C1 and C2. They
+stopped again with itl4 30 or 100 and with gmin 1e-10. So any small
+change of the step sequence carries the run past that instant, and no
+element of the circuit was found to cause it. The im3 leg ran through to
+34 us at reltol 8e-4 (106 s) and at chgtol 1e-16.
+
+A tighter tolerance on every run costs time. With chgtol 1e-16 the
+channel bench at ss_hot met every row in 19 minutes for its 2 mVpp leg,
+but the im3 leg took about 10 minutes to reach 34 us, where the first
+run had taken under 4 minutes for 70 us of leg a; chgtol 1e-15 took that
+leg to 30 us in 138 s against 99 s at the default (all beside other
+runs, so the times are rough). The whole-channel command benches (channel, loop, im3 and
+burst) therefore run a leg that stops on a timestep too small once more
+at reltol 8e-4. The rerun is more accurate than the first run, the first
+log stays beside it as a .stopped.log, the command log names the leg, and
+a second stop fails the bench. In signoff sim of the loop bench at
+ss_hot (commit 71088d3) leg lo stopped, ran again and gave 647.48 mV,
+with loop_alive met. The deck benches that signoff runs itself (pattern,
+detector and the block benches) have no rerun, and a stop there still
+fails the run.

@@ -211,12 +211,11 @@ figures are in the README's results table.
      - The pair is 2u/2u in series and driven into strong inversion, where
        its compression cancels the expansion of the main triode below
        threshold. A one-stage a3/a1 sweep at the settled points of 2, 20
-       and 200 mVpp, at tt and ff_cold, chose it. With the gate drive that
-       bias_gen gives now, the 200 mVpp point stays limited by the main
-       triode's leakage, and make im3_compare on commit 6412510 shows no
-       improvement from the pair (worst held IM3 -30.13 dBc with it,
-       -30.49 dBc without, schematics at tt). The gate-drive law of
-       design note 7.9 is not built; open in signoff/pending.
+       and 200 mVpp, at tt and ff_cold, chose it. bias_gen now drives the
+       main triode's gate from about 0.12 V under the stage source and
+       the pair's gates a PTAT 0.5 V above it (design note 7.19). make
+       im3_compare on commit 6b80fb4 gives a worst held IM3 at tt of
+       -43.20 dBc with the pair and -28.87 dBc without it (schematics).
      - a3_sweep bench; im3 bench with the gain held; make im3_compare
    * - R16
      - The carrier gate used a fixed 0.5 uA threshold against a copy that

@@ -12,9 +12,12 @@ corners. Each names the make target and the commit it ran on. In the
 crossings and ramps runs vga_input, vga_stage and hpf are the extracted
 layouts and the other cells are schematics; make im3_compare runs every
 cell as a schematic, so that the variant without the cancelling pair
-needs no layout of its own. The three runs below were made on commit 6412510.
-Commit 54e78f9 then added 0.15 pF on the demodulator's bias line, which
-these runs do not include; they were not rerun.
+needs no layout of its own. The crossings and ramps runs were made on
+commit 6412510. Commit 54e78f9 then added 0.15 pF on the demodulator's
+bias line, and commits 93fbe44 and 6b80fb4 the gate drive of design note
+7.19 and 0.5 pF on the tail bias line in bias_gen, which those two runs
+do not include; they were not rerun. The IM3 comparison was rerun on
+commit 6b80fb4.
 
 1. Crossings
 ============
@@ -176,9 +179,9 @@ powerup block bench in CI.
 
 `make im3_compare` runs the im3 bench at tt on the schematics of the
 product and of a copy without the cancelling pair (the patch
-benches/variants/no_cancel.patch, at equal gain and current). It ran on
-commit 6412510, with the demodulator's larger input pairs, and wrote the
-table below (build/im3_compare/im3_compare.txt, dBc).
+benches/variants/no_cancel.patch, at equal current). It ran on commit
+6b80fb4, with the gate drive of design note 7.19 in bias_gen, and wrote
+the table below (build/im3_compare/im3_compare.txt, dBc).
 
 .. list-table::
    :header-rows: 1
@@ -188,32 +191,32 @@ table below (build/im3_compare/im3_compare.txt, dBc).
      - Without it
      - Improvement
    * - 2 mVpp, gain held
-     - -45.57
-     - -46.63
-     - -1.06
+     - -48.46
+     - -48.63
+     - -0.17
    * - 20 mVpp, gain held
-     - -44.80
-     - -44.95
-     - -0.15
+     - -56.26
+     - -50.73
+     - 5.54
    * - 200 mVpp, gain held
-     - -30.13
-     - -30.49
-     - -0.36
+     - -43.20
+     - -28.87
+     - 14.33
    * - Worst, gain held
-     - -30.13
-     - -30.49
-     - -0.36
+     - -43.20
+     - -28.87
+     - 14.33
    * - Worst, loop closed
-     - -17.36
-     - -17.44
-     - -0.08
+     - -19.27
+     - -5.59
+     - 13.68
 
-With the gate drive that bias_gen gives, the cancelling pair does not
-improve IM3: it is 0.15 to 1.06 dB worse at every level. The held output
-is 491 to 507 mVpp composite peak to peak in both. While the pair was
-designed, with the stage's gate drive taken from bench sources that
-follow the law of design note 7.9, the held IM3 at tt was -41.6 dBc with
-the pair and -26.0 dBc without it (worst of 2, 20 and 200 mVpp). Those
-bench sources are not part of the channel, so those figures describe the
-law, not the product; the law is not built into bias_gen (signoff/pending,
-im3_law).
+The pair improves the held figure by 14.3 dB at 200 mVpp and 5.5 dB at
+20 mVpp, and leaves 2 mVpp unchanged. Each variant is held
+at the gain its own loop settles to, so the held outputs differ: 488,
+488 and 494 mVpp composite peak to peak with the pair, and 488, 515 and
+533 mVpp without it. Part of the difference at 20 and 200 mVpp, roughly
+twice the output difference in dB, comes from that higher level. The
+earlier run on commit 6412510, with the gate drive that kept VG above
+the stage source, gave -30.13 dBc worst with the pair and -30.49 dBc
+without it.
