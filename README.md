@@ -30,7 +30,7 @@ INP/INN ->| VGA 1 |-->| VGA 2 |-->| VGA 3 |-->| HPF |-->| VGA 4 |-->| VGA 5 |-->
 ## 2. Results
 
 The figures below come from `signoff run signoff/agc_channel.toml` in the
-CI run of commit 54e78f9 on a clean clone. vga_input, vga_stage and hpf
+CI run of commit d2b8593 on a clean clone. vga_input, vga_stage and hpf
 enter every bench as their extracted layouts; bias_gen, peak_det,
 error_amp and ask_demod are schematics (xschem netlists), so the report
 calls each row met or missed on the schematic. No figure comes from the
@@ -41,46 +41,44 @@ and the range over the corners or samples.
 
 | Row | Limit | Worst | At | Range | Status |
 |---|---|---|---|---|---|
-| Maximum gain at 6 MHz, whole chain | at least 54 dB | 56.22 dB | ss_hot | 56.22 to 64.59 | met |
-| Upper -3 dB frequency at maximum gain | at least 9 MHz | 13.82 MHz | ss_cold | 13.82 to 16.24 | met |
-| Spread of the settled output for 2, 20 and 200 mVpp | at most 3 dB | 0.242 dB | ff_cold | 0.152 to 0.242 | met |
-| Supply ramp to output regulated within 1 dB | at most 100 us | 21.5 us | ss_hot | 11.4 to 21.5 | met |
-| Settling within 1 dB after a 6 dB step | at most 20 us | 15.1 us | ss_hot | 2.78 to 15.1 | met |
-| Envelope overshoot after a 6 dB step | at most 1.5 dB | 1.36 dB | ff_cold | 0.007 to 1.36 | met |
-| Start-up of the constant-gm core | at most 5 us | 0.21 us | ss_hot | 0 to 0.21 | met |
-| Phase margin of every stage's common-mode loop | at least 45 deg | 81.8 deg | ff_cold | 81.8 to 87.9 | met |
-| Stage 3 output offset, 3 sigma of 50 samples | within 150 mV | 108.2 mV | tt | -96.0 to 108.2 | met |
+| Maximum gain at 6 MHz, whole chain | at least 54 dB | 58.16 dB | ss_cold | 58.16 to 66.86 | met |
+| Upper -3 dB frequency at maximum gain | at least 9 MHz | 13.81 MHz | ss_cold | 13.81 to 16.14 | met |
+| Spread of the settled output for 2, 20 and 200 mVpp | at most 3 dB | 0.172 dB | ss_hot | 0.056 to 0.172 | met |
+| Supply ramp to output regulated within 1 dB | at most 100 us | 16.4 us | ss_hot | 12.7 to 16.4 | met |
+| Settling within 1 dB after a 6 dB step | at most 20 us | 11.0 us | ss_hot | 4.36 to 11.0 | met |
+| Envelope overshoot after a 6 dB step | at most 1.5 dB | 0.133 dB | ff_cold | 0.005 to 0.133 | met |
+| Start-up of the constant-gm core | at most 5 us | 0.29 us | ss_hot | 0 to 0.29 | met |
+| Phase margin of every stage's common-mode loop | at least 45 deg | 81.7 deg | ss_cold | 81.7 to 87.4 | met |
+| Stage 3 output offset, 3 sigma of 50 samples | within 150 mV | 116.7 mV | tt | -106.6 to 116.7 | met |
 | Bits of the 32-bit pattern at 2 mVpp, typical | 32 | 32 | tt | 32 | met |
 | Bits of the 32-bit pattern at 2 mVpp, every corner | 32 | 32 | every corner | 32 | met |
-| Supply current while receiving | at most 1000 uA | 437.9 uA | tt | 437.9 | met |
-| Two-tone IM3, gain held (stretch) | at most -40 dBc | -28.9 dBc | tt | -46.2 to -28.9 over the legs | missed |
-| Burst into an idle receiver, 2 or 200 mVpp | at most 40 us | no figure | ss_hot 2 mVpp, ff_cold 200 mVpp | 7.4 to 32.6 elsewhere | not measured (unsettled) |
-| Step down at threshold code 111 | at most 20 us | 6.26 us | ss_hot | 1.78 to 6.26 | met |
-| Worst acquisition to the start of the pattern | at least 0 us | 66.5 us | ss_hot | 66.5 to 76.6 | met |
-| Span of the settled VCTRL, 2 to 200 mVpp | at least 50 mV | 81.9 mV | ff_cold | 81.9 to 190.1 | met |
-| Short two-leg loop run, VCTRL span | at least 50 mV | 81.9 mV | ff_cold | 81.9 to 188.9 | met |
-| Drift of VCTRL in the last 10 us of idle | at most 10 mV | 0.071 mV | ss_hot | 0.002 to 0.071 | met |
+| Supply current while receiving | at most 1000 uA | 442.9 uA | tt | 442.9 | met |
+| Two-tone IM3, gain held (stretch) | at most -40 dBc | -44.5 dBc | tt | -57.7 to -44.5 over the legs | met |
+| Burst into an idle receiver, 2 or 200 mVpp | at most 40 us | 31.1 us | ss_cold, 200 mVpp | 6.27 to 31.1 | met |
+| Step down at threshold code 111 | at most 20 us | 11.0 us | ss_hot | 4.36 to 11.0 | met |
+| Worst acquisition to the start of the pattern | at least 0 us | 71.6 us | ss_hot | 71.6 to 75.3 | met |
+| Span of the settled VCTRL, 2 to 200 mVpp | at least 50 mV | 130.4 mV | ss_cold | 130.4 to 160.4 | met |
+| Short two-leg loop run, VCTRL span | at least 50 mV | 130.4 mV | ss_cold | 130.4 to 160.4 | met |
+| Drift of VCTRL in the last 10 us of idle | at most 10 mV | 0.068 mV | ss_hot | 0.002 to 0.068 | met |
 | DOUT high with no input at code 100, 30 samples | 0 ns | 0 ns | tt | 0 | met |
 | Pattern at 2 mVpp under mismatch, 3 samples | 32 | 32 | tt | 32 | met |
-| Precharge released after a 10 us ramp | at most 8 us | 1.81 us | ss_cold | 0.99 to 1.81 | met |
+| Precharge released after a 10 us ramp | at most 8 us | 1.85 us | ss_cold | 0.99 to 1.85 | met |
 | Precharge released after a 100 us ramp | at most 8 us | 0 us | every corner | 0 | met |
-| VCTRL at the precharge release, 10 us ramp | at least 300 mV | 399.4 mV | ss_hot | 399.4 to 671.2 | met |
-| Detector floor against VREF, 50 samples at ss_hot | at least 170 mV | 174.3 mV | ss_hot sample 36 | 174.3 to 194.0 | met |
+| VCTRL at the precharge release, 10 us ramp | at least 300 mV | 398.2 mV | ss_hot | 398.2 to 671.0 | met |
+| Detector floor against VREF, 50 samples at ss_hot | at least 170 mV | 172.6 mV | ss_hot sample 19 | 172.6 to 195.1 | met |
 | Upward boost engaged with no carrier, 50 samples | 1 | 1 | ss_hot | 1 | met |
 | Carrier gate open after a 6 dB step down, 20 samples | 1 | 1 | ss_hot, ff_cold | 1 | met |
 | Upward boost engaged by a 6 dB step down, 20 samples | 0 | 0 | ss_cold, ff_cold | 0 | met |
 
 The rows of the real-number model, the threshold-search logic and its
-flow are not measured, as those parts are not built. The burst row has no
-figure: the 2 mVpp burst at ss_hot was still 1.10 dB from its reference
-when the window ended, and the 200 mVpp burst at ff_cold had held the
-1 dB band for only 3.4 us when it ended. Three recorded attempts have not
-closed that row (design notes 7.12, 7.15 and 7.17), and it stands in
-signoff/pending with the IM3 stretch row and every part not built.
-That run ended SIGNOFF OPEN (exit 0) in about 3315 s on eight cores,
-against the aim of 30 minutes: the spec group took 2451 s and the two
-planted faults 840 s, both caught. vga_input, vga_stage and hpf each
-ended SIGNOFF PASS in their own configurations.
+flow are not measured, as those parts are not built, and they stand in
+signoff/pending with every part not built. That run ended SIGNOFF OPEN
+(exit 0) in 3560 s on eight cores, against the aim of 30 minutes: the
+spec group took 3184 s and the two planted faults 345 s, both caught.
+vga_input, vga_stage and hpf each ended SIGNOFF PASS in their own
+configurations. Three legs stopped on a timestep too small and ran once
+more at the tighter tolerance (design note 7.20): the 2 mVpp channel leg
+and the loop bench's 1 mVpp leg at ss_hot, and the 20 mVpp im3 leg at tt.
 
 The channel bench also prints the settled output and the loop time
 constant after each 6 dB step (the time for the error in dB to fall to
@@ -89,41 +87,41 @@ constant after each 6 dB step (the time for the error in dB to fall to
 
 | Corner | 2 mVpp | 20 mVpp | 200 mVpp | Regulated output |
 |---|---|---|---|---|
-| tt | 3.3 / 3.9 | 2.1 / 2.6 | 2.5 / 2.2 | 333 to 340 mVpp |
-| ss_hot | 7.7 / 8.8 | 3.9 / 4.6 | 4.2 / 3.7 | 411 to 420 mVpp |
-| ss_cold | 4.0 / 3.9 | 2.4 / 2.5 | 2.6 / 2.7 | 383 to 390 mVpp |
-| ff_cold | 1.4 / 1.7 | 1.1 / 1.3 | 1.4 / 1.3 | 279 to 287 mVpp |
+| tt | 2.0 / 2.5 | 2.5 / 3.5 | 6.1 / 5.0 | 330 to 336 mVpp |
+| ss_hot | 4.2 / 4.9 | 3.0 / 4.0 | 7.5 / 5.5 | 405 to 413 mVpp |
+| ss_cold | 2.9 / 2.9 | 2.7 / 3.1 | 4.4 / 4.1 | 382 to 384 mVpp |
+| ff_cold | 1.2 / 1.4 | 2.5 / 3.0 | 3.3 / 3.0 | 278 to 280 mVpp |
 
-The level spreads 3.5 dB over the corners against the plan's 1.5 dB, and
-the time constant at ff_cold lies under the plan's 2 us, which is where
-the overshoot comes from. With the gain held at each leg's settled VCTRL
-the two-tone IM3 at tt is -46.2, -45.0 and -28.9 dBc at 2, 20 and
-200 mVpp, and -27.3, -20.5 and -17.1 dBc with the loop closed, where the
-loop follows the tones' beat. `make im3_compare` (AGC Channel Records, section 3) shows
-that with the present gate drive the cancelling pair does not improve
-the held figure.
+The level spreads 3.4 dB over the corners against the plan's 1.5 dB. With
+the gain held at each leg's settled VCTRL the two-tone IM3 at tt is
+-49.6, -57.7 and -44.5 dBc at 2, 20 and 200 mVpp, and -21.9, -19.2 and
+-30.2 dBc with the loop closed, where the loop follows the tones' beat.
+`make im3_compare` (AGC Channel Records, section 3) gives the held figure
+with and without the cancelling pair.
 
 The table below gives, for each bench of that run, the number of ngspice
 runs and their wall time, read from the file times of the run folders
-and summed; signoff itself reports only a time per group. The channel and
-burst benches run their three and two legs as parallel ngspice runs in
-one folder, so their CPU time is up to three and two times the wall time
-given.
+and summed; signoff itself reports only a time per group. The channel,
+im3, burst and loop benches run their three or two legs as parallel
+ngspice runs in one folder, beside signoff's own parallel runs, so the
+machine was loaded beyond its eight cores and each wall time is longer
+than the run's CPU time. The channel run at ss_hot includes the rerun of
+its 2 mVpp leg.
 
 | Bench | Runs | Wall time summed | Longest run |
 |---|---|---|---|
-| channel | 4 | 5599 s | 1433 s |
-| burst | 4 | 4777 s | 1358 s |
-| detector | 90 | 3026 s | 45 s |
-| loop | 4 | 2181 s | 551 s |
-| pattern | 3 | 956 s | 331 s |
-| im3 | 1 | 935 s | 935 s |
-| offset | 50 | 812 s | 126 s |
-| bias | 4 | 668 s | 172 s |
-| gain | 4 | 266 s | 86 s |
-| quiet | 30 | 141 s | 7 s |
-| powerup | 4 | 81 s | 21 s |
-| cmfb | 4 | 24 s | 7 s |
+| channel | 4 | 7011 s | 2441 s |
+| burst | 4 | 6387 s | 1694 s |
+| detector | 90 | 4224 s | 73 s |
+| pattern | 3 | 1768 s | 598 s |
+| im3 | 1 | 1742 s | 1742 s |
+| loop | 4 | 1359 s | 523 s |
+| offset | 50 | 1184 s | 292 s |
+| bias | 4 | 795 s | 208 s |
+| gain | 4 | 334 s | 117 s |
+| quiet | 30 | 268 s | 11 s |
+| powerup | 4 | 147 s | 40 s |
+| cmfb | 4 | 76 s | 53 s |
 
 ## 3. Commands
 
