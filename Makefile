@@ -25,10 +25,10 @@ CROSSINGS := ff_hot_low,ss_cold_high,ss_bcs,ff_wcs
 SHORT     := gain cmfb bias offset quiet powerup detector loop
 COMPARE   := build/im3_compare
 
-.PHONY: help netlists gds stimuli signoff test unit crossings ramps im3_compare clean
+.PHONY: help netlists gds stimuli signoff test unit crossings ramps a3_sweep im3_compare clean
 
 help:  ## list the targets
-	@grep -E '^[a-z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 14
+	@grep -E '^[a-z0-9_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 14
 
 netlists: $(NETLISTS)  ## xschem netlists of the leaf cells under build/xschem
 
@@ -66,11 +66,14 @@ unit:  ## unit tests of the measurement module
 test: unit signoff  ## the unit tests and the whole sign-off run
 
 # records outside CI; their tables land in build/records/*/spec/table.md
-crossings: netlists stimuli  ## the short benches at the crossings outside the four corners
+crossings: netlists gds stimuli  ## the short benches at the crossings outside the four corners
 	signoff sim $(RECORDS) $(SHORT) --corner $(CROSSINGS) --samples 0 -j 4 --out build/records/crossings
 
-ramps: netlists stimuli  ## the 2 mVpp channel on 10 us and 100 us supply ramps, tt and ss_hot
+ramps: netlists gds stimuli  ## the 2 mVpp channel on 10 us and 100 us supply ramps, tt and ss_hot
 	signoff sim $(RECORDS) ramp --corner tt,ss_hot -j 2 --out build/records/ramps
+
+a3_sweep: netlists gds  ## one VGA stage's a3/a1 along the gate-drive law, tt and ff_cold
+	signoff sim $(RECORDS) a3_sweep --corner tt,ff_cold -j 2 --out build/records/a3_sweep
 
 # the variant is built in a copy of the project; both runs use the schematics
 im3_compare: netlists stimuli  ## im3 bench at tt with and without the cancelling pair

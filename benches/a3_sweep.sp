@@ -55,17 +55,17 @@ let m6           = 0
 let det          = 0
 
 * Settled VCTRL of the 2, 20 and 200 mVpp legs of the channel bench on
-* this gate drive, tt first. ss_cold and ff_cold take estimates until
-* their channel runs are recorded.
+* this gate drive (CI run of d2b8593), tt first, then ss_hot, ss_cold
+* and ff_cold
 compose settled values 0.721 0.668 0.561
 if kelvin > 330
   compose settled values 0.648 0.578 0.489
 end
 if kelvin < 250
-  compose settled values 0.681 0.624 0.553
+  compose settled values 0.694 0.638 0.563
 end
 if vsup > 1.25
-  compose settled values 0.851 0.809 0.757
+  compose settled values 0.813 0.759 0.662
 end
 
 * ------------------------------------------------------------------

@@ -301,6 +301,30 @@ channel bench at tt gave the figures of that CI run after the change
 quarter of the whole run's CPU time, because VCTRL reaches its idle
 steady state only 150 to 200 us after a burst at ss_hot.
 
+The CI run of d2b8593, with these benches and the gate drive of note
+7.19, took 3560 s: 3184 s for the spec group and 345 s for the two
+planted faults, which run after it. Its channel run at ss_hot took 2441 s
+of wall time, because its 2 mVpp leg stopped at 10.9 us and ran again
+(note 7.20), and the command benches' two or three ngspice runs each
+loaded the machine beyond its eight cores. Two further changes follow
+it. KLU replaces the default Sparse solver in every simulation of the
+channel configuration: a 5 us scratch run of the loop bench's 1 mVpp leg
+at ss_hot took the same 1011 time points with VCTRL equal to 1e-9 V and
+12.7 s of user time against 16.1 s, and signoff sim at tt of the gain,
+bias, cmfb, loop, detector and offset benches then gave the figures of
+that CI run. The loop_alive row, which exists for the held-VPK fault,
+runs at tt only, since vctrl_span judges the same span at every corner
+from the channel bench. The a3_sweep bench, which no row uses and which
+signoff therefore did not run, moved to the records (make a3_sweep).
+
+The idle cannot simply be shortened. In the burst legs of that CI run
+VCTRL rises after the first burst to a plateau (855 mV at ss_hot by
+130 us) on which it drifts less than 0.5 mV in 10 us, and then steps up
+again by about 24 mV between 170 and 200 us (at tt by 20 mV around
+170 us, at ff_cold by 16 mV around 150 us). A drift check placed on the
+first plateau would pass while VCTRL still had that step to make. The
+cause of the second step was not established.
+
 6. Layout
 =========
 

@@ -220,3 +220,62 @@ twice the output difference in dB, comes from that higher level. The
 earlier run on commit 6412510, with the gate drive that kept VG above
 the stage source, gave -30.13 dBc worst with the pair and -30.49 dBc
 without it.
+
+4. One stage's a3/a1 along the gate-drive law
+=============================================
+
+`make a3_sweep` runs the a3_sweep bench at tt and ff_cold: bias_gen (a
+schematic) sets VG and VGC at the settled VCTRL of the 2, 20 and
+200 mVpp legs of the channel bench in the CI run of d2b8593, and one
+extracted vga_stage, loaded by a second, is swept over +-60 mV of
+differential input. A least-squares fit of a1 x + a3 x^3 gives a3/a1.
+The same stage with the cancelling pair's gates at VSS is brought to the
+same a1 by a bisection of its VCTRL. It ran on the circuits of commit
+d2b8593 (the deck's settled values were then brought to that CI run)
+and wrote the figures below (V^-2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, level
+     - VCTRL
+     - a3/a1 with the pair
+     - VCTRL without
+     - a3/a1 without
+   * - tt, 2 mVpp
+     - 0.721
+     - -2.41
+     - 0.743
+     - -2.51
+   * - tt, 20 mVpp
+     - 0.668
+     - -0.18
+     - 0.706
+     - -0.56
+   * - tt, 200 mVpp
+     - 0.561
+     - -0.27
+     - 0.687
+     - +3.33
+   * - ff_cold, 2 mVpp
+     - 0.813
+     - -3.28
+     - 0.833
+     - -3.60
+   * - ff_cold, 20 mVpp
+     - 0.759
+     - -0.36
+     - 0.807
+     - +0.006
+   * - ff_cold, 200 mVpp
+     - 0.662
+     - -0.42
+     - 0.795
+     - +5.43
+
+The pair lowers the magnitude of a3/a1 at five of the six points, most
+at 200 mVpp, where the stage without it expands. At 20 mVpp at ff_cold
+the bare stage sits at a zero crossing of a3 and the pair leaves
+-0.36 V^-2, so there it does not help. VG runs from 123 mV under the
+stage source to 666 mV over it at tt (122 mV under to 572 mV over at
+ff_cold), and VGC lies 501 mV above VG at tt and 421 mV at ff_cold.
