@@ -310,9 +310,12 @@ loaded the machine beyond its eight cores. Two further changes follow
 it. KLU replaces the default Sparse solver in every simulation of the
 channel configuration: a 5 us scratch run of the loop bench's 1 mVpp leg
 at ss_hot took the same 1011 time points with VCTRL equal to 1e-9 V and
-12.7 s of user time against 16.1 s, and signoff sim at tt of the gain,
-bias, cmfb, loop, detector and offset benches then gave the figures of
-that CI run. The loop_alive row, which exists for the held-VPK fault,
+12.7 s of user time against 16.1 s. signoff sim at tt with KLU then
+gave the gain and bias figures of that CI run at tt to every printed
+digit, and loop VCTRL of 721.47 and 561.03 mV, as that run's channel
+bench settled at 2 and 200 mVpp; the cmfb, detector, offset, quiet and
+powerup benches ran through at tt without mismatch, which that CI run
+does not run, so they were not compared. The loop_alive row, which exists for the held-VPK fault,
 runs at tt only, since vctrl_span judges the same span at every corner
 from the channel bench. The a3_sweep bench, which no row uses and which
 signoff therefore did not run, moved to the records (make a3_sweep).
