@@ -313,9 +313,10 @@ at ss_hot took the same 1011 time points with VCTRL equal to 1e-9 V and
 12.7 s of user time against 16.1 s. signoff sim at tt with KLU then
 gave the gain and bias figures of that CI run at tt to every printed
 digit, and loop VCTRL of 721.47 and 561.03 mV, as that run's channel
-bench settled at 2 and 200 mVpp; the cmfb, detector, offset, quiet and
-powerup benches ran through at tt without mismatch, which that CI run
-does not run, so they were not compared. The loop_alive row, which exists for the held-VPK fault,
+bench settled at 2 and 200 mVpp. The cmfb and powerup benches ran
+through at tt and were not compared; the detector, offset and quiet
+benches ran through at tt without mismatch, a case that CI does not
+run. The loop_alive row, which exists for the held-VPK fault,
 runs at tt only, since vctrl_span judges the same span at every corner
 from the channel bench. The a3_sweep bench, which no row uses and which
 signoff therefore did not run, moved to the records (make a3_sweep).
