@@ -4,7 +4,10 @@ Peak detector and error amplifier from the detector hpf
 * Detector floor, carrier gate and boost thresholds
 * ------------------------------------------------------------------
 * reltol 1e-4 because some ff_cold samples stop on a timestep too small at 1e-3
-.option method=gear reltol=1e-4 rshunt=1e12
+* Sparse in place of the configuration's KLU: with KLU ff_cold sample 4
+* stopped on a timestep too small, and signoff reruns no deck (design
+* note 7.20)
+.option method=gear reltol=1e-4 rshunt=1e12 sparse
 
 .param vref   = 0.185
 .param fcar   = 6e6

@@ -316,7 +316,14 @@ digit, and loop VCTRL of 721.47 and 561.03 mV, as that run's channel
 bench settled at 2 and 200 mVpp. The cmfb and powerup benches ran
 through at tt and were not compared; the detector, offset and quiet
 benches ran through at tt without mismatch, a case that CI does not
-run. The loop_alive row, which exists for the held-VPK fault,
+run. KLU does not always take the same steps: in the CI run of 35c2664
+the detector deck's mismatch sample 4 at ff_cold stopped at 15.03 us
+with a timestep too small at IBIAS, a sample that had run through in the
+CI run of d2b8593. A rerun of that sample's saved deck with Sparse ran
+through (floor 174.6 mV). Decks have no rerun (note 7.20), so the
+detector deck selects Sparse again and runs as in the CI run of
+d2b8593. The other benches of the CI run of 35c2664 ran through with
+KLU and met their rows, and its spec group took 2354 s against 3184 s. The loop_alive row, which exists for the held-VPK fault,
 runs at tt only, since vctrl_span judges the same span at every corner
 from the channel bench. The a3_sweep bench, which no row uses and which
 signoff therefore did not run, moved to the records (make a3_sweep).
