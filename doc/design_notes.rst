@@ -333,8 +333,20 @@ VCTRL rises after the first burst to a plateau (855 mV at ss_hot by
 130 us) on which it drifts less than 0.5 mV in 10 us, and then steps up
 again by about 24 mV between 170 and 200 us (at tt by 20 mV around
 170 us, at ff_cold by 16 mV around 150 us). A drift check placed on the
-first plateau would pass while VCTRL still had that step to make. The
-cause of the second step was not established.
+first plateau would pass while VCTRL still had that step to make. A
+scratch rerun of the 2 mVpp burst leg at tt with the loop's inner nodes
+saved (circuits of commit 35c2664, to 250 us) shows the cause. After the
+burst the hold capacitor discharges at about 0.9 mV/us (286 mV at 50 us,
+96 mV at 250 us), and VPK follows it down from 199 mV. VCTRL reaches
+bias_gen's clamp by 100 us and rests there at 912 mV on the loop OTA's
+current alone. Only when VPK falls under the upward boost's threshold,
+near 20 mV at about 165 us, does the boost add its 0.25 uA, and the
+clamp then settles 20 mV higher, at 933 mV. The idle steady state thus
+waits for the hold to discharge, and the step size is the boost current
+over the clamp's transconductance (about 12 uA/V). A faster discharge of
+the hold once the carrier has been absent for several bits, or a stiffer
+clamp, would shorten the idle that the burst bench needs; neither is
+built.
 
 6. Layout
 =========
