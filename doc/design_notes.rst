@@ -758,3 +758,11 @@ ss_hot (commit 71088d3) leg lo stopped, ran again and gave 647.48 mV,
 with loop_alive met. The deck benches that signoff runs itself (pattern,
 detector and the block benches) have no rerun, and a stop there still
 fails the run.
+
+Mismatch sample 27 of the detector deck at ff_cold, which CI does not run
+(it runs 20 samples there), had stopped in an earlier scratch run before
+the kick resistor of note 7.14. Its deck, taken from the CI run of
+35c2664 with the seed set to 27 and Sparse selected as in commit
+45ca71c, now runs through: floor 177.7 mV, upward boost engaged at idle,
+carrier gate open 0.23 us after the step down, no boost on that step,
+droop 2.4 mV/us (scratch run).
