@@ -30,7 +30,7 @@ INP/INN ->| VGA 1 |-->| VGA 2 |-->| VGA 3 |-->| HPF |-->| VGA 4 |-->| VGA 5 |-->
 ## 2. Results
 
 The figures below come from `signoff run signoff/agc_channel.toml` in the
-CI run of commit d2b8593 on a clean clone. vga_input, vga_stage and hpf
+CI run of commit 45ca71c on a clean clone. vga_input, vga_stage and hpf
 enter every bench as their extracted layouts; bias_gen, peak_det,
 error_amp and ask_demod are schematics (xschem netlists), so the report
 calls each row met or missed on the schematic. No figure comes from the
@@ -43,7 +43,7 @@ and the range over the corners or samples.
 |---|---|---|---|---|---|
 | Maximum gain at 6 MHz, whole chain | at least 54 dB | 58.16 dB | ss_cold | 58.16 to 66.86 | met |
 | Upper -3 dB frequency at maximum gain | at least 9 MHz | 13.81 MHz | ss_cold | 13.81 to 16.14 | met |
-| Spread of the settled output for 2, 20 and 200 mVpp | at most 3 dB | 0.172 dB | ss_hot | 0.056 to 0.172 | met |
+| Spread of the settled output for 2, 20 and 200 mVpp | at most 3 dB | 0.170 dB | ss_hot | 0.056 to 0.170 | met |
 | Supply ramp to output regulated within 1 dB | at most 100 us | 16.4 us | ss_hot | 12.7 to 16.4 | met |
 | Settling within 1 dB after a 6 dB step | at most 20 us | 11.0 us | ss_hot | 4.36 to 11.0 | met |
 | Envelope overshoot after a 6 dB step | at most 1.5 dB | 0.133 dB | ff_cold | 0.005 to 0.133 | met |
@@ -53,12 +53,12 @@ and the range over the corners or samples.
 | Bits of the 32-bit pattern at 2 mVpp, typical | 32 | 32 | tt | 32 | met |
 | Bits of the 32-bit pattern at 2 mVpp, every corner | 32 | 32 | every corner | 32 | met |
 | Supply current while receiving | at most 1000 uA | 442.9 uA | tt | 442.9 | met |
-| Two-tone IM3, gain held (stretch) | at most -40 dBc | -44.5 dBc | tt | -57.7 to -44.5 over the legs | met |
-| Burst into an idle receiver, 2 or 200 mVpp | at most 40 us | 31.1 us | ss_cold, 200 mVpp | 6.27 to 31.1 | met |
+| Two-tone IM3, gain held (stretch) | at most -40 dBc | -44.0 dBc | tt | -59.3 to -44.0 over the legs | met |
+| Burst into an idle receiver, 2 or 200 mVpp | at most 40 us | 31.2 us | ss_cold, 200 mVpp | 6.27 to 31.2 | met |
 | Step down at threshold code 111 | at most 20 us | 11.0 us | ss_hot | 4.36 to 11.0 | met |
 | Worst acquisition to the start of the pattern | at least 0 us | 71.6 us | ss_hot | 71.6 to 75.3 | met |
 | Span of the settled VCTRL, 2 to 200 mVpp | at least 50 mV | 130.4 mV | ss_cold | 130.4 to 160.4 | met |
-| Short two-leg loop run, VCTRL span | at least 50 mV | 130.4 mV | ss_cold | 130.4 to 160.4 | met |
+| Short two-leg loop run, VCTRL span (tt only) | at least 50 mV | 160.4 mV | tt | 160.4 | met |
 | Drift of VCTRL in the last 10 us of idle | at most 10 mV | 0.068 mV | ss_hot | 0.002 to 0.068 | met |
 | DOUT high with no input at code 100, 30 samples | 0 ns | 0 ns | tt | 0 | met |
 | Pattern at 2 mVpp under mismatch, 3 samples | 32 | 32 | tt | 32 | met |
@@ -73,12 +73,16 @@ and the range over the corners or samples.
 The rows of the real-number model, the threshold-search logic and its
 flow are not measured, as those parts are not built, and they stand in
 signoff/pending with every part not built. That run ended SIGNOFF OPEN
-(exit 0) in 3560 s on eight cores, against the aim of 30 minutes: the
-spec group took 3184 s and the two planted faults 345 s, both caught.
+(exit 0) in 2609 s on eight cores, against the aim of 30 minutes: the
+spec group took 2368 s and the two planted faults 211 s, both caught.
 vga_input, vga_stage and hpf each ended SIGNOFF PASS in their own
-configurations. Three legs stopped on a timestep too small and ran once
-more at the tighter tolerance (design note 7.20): the 2 mVpp channel leg
-and the loop bench's 1 mVpp leg at ss_hot, and the 20 mVpp im3 leg at tt.
+configurations. Every simulation but the detector deck's used the KLU
+solver (design note 5.9), and no leg stopped on a timestep too small.
+The CI run of d2b8593, with the Sparse solver everywhere, gave the same
+figures to the digits shown here except the spread (0.172 dB), IM3
+(-44.5 dBc), the burst (31.1 us) and the first time constant at ss_hot
+at 2 mVpp (4.2 us), and took 3560 s, three legs there running a second
+time after such a stop (design note 7.20).
 
 The channel bench also prints the settled output and the loop time
 constant after each 6 dB step (the time for the error in dB to fall to
@@ -88,13 +92,13 @@ constant after each 6 dB step (the time for the error in dB to fall to
 | Corner | 2 mVpp | 20 mVpp | 200 mVpp | Regulated output |
 |---|---|---|---|---|
 | tt | 2.0 / 2.5 | 2.5 / 3.5 | 6.1 / 5.0 | 330 to 336 mVpp |
-| ss_hot | 4.2 / 4.9 | 3.0 / 4.0 | 7.5 / 5.5 | 405 to 413 mVpp |
+| ss_hot | 4.1 / 4.9 | 3.0 / 4.0 | 7.5 / 5.5 | 405 to 413 mVpp |
 | ss_cold | 2.9 / 2.9 | 2.7 / 3.1 | 4.4 / 4.1 | 382 to 384 mVpp |
 | ff_cold | 1.2 / 1.4 | 2.5 / 3.0 | 3.3 / 3.0 | 278 to 280 mVpp |
 
 The level spreads 3.4 dB over the corners against the plan's 1.5 dB. With
 the gain held at each leg's settled VCTRL the two-tone IM3 at tt is
--49.6, -57.7 and -44.5 dBc at 2, 20 and 200 mVpp, and -21.9, -19.2 and
+-48.8, -59.3 and -44.0 dBc at 2, 20 and 200 mVpp, and -21.8, -19.2 and
 -30.2 dBc with the loop closed, where the loop follows the tones' beat.
 `make im3_compare` (AGC Channel Records, section 3) gives the held figure
 with and without the cancelling pair.
@@ -105,23 +109,23 @@ and summed; signoff itself reports only a time per group. The channel,
 im3, burst and loop benches run their three or two legs as parallel
 ngspice runs in one folder, beside signoff's own parallel runs, so the
 machine was loaded beyond its eight cores and each wall time is longer
-than the run's CPU time. The channel run at ss_hot includes the rerun of
-its 2 mVpp leg.
+than the run's CPU time. The a3_sweep bench, which no row uses, is not
+run in CI.
 
 | Bench | Runs | Wall time summed | Longest run |
 |---|---|---|---|
-| channel | 4 | 7011 s | 2441 s |
-| burst | 4 | 6387 s | 1694 s |
-| detector | 90 | 4224 s | 73 s |
-| pattern | 3 | 1768 s | 598 s |
-| im3 | 1 | 1742 s | 1742 s |
-| loop | 4 | 1359 s | 523 s |
-| offset | 50 | 1184 s | 292 s |
-| bias | 4 | 795 s | 208 s |
-| gain | 4 | 334 s | 117 s |
-| quiet | 30 | 268 s | 11 s |
-| powerup | 4 | 147 s | 40 s |
-| cmfb | 4 | 76 s | 53 s |
+| burst | 4 | 5562 s | 1969 s |
+| channel | 4 | 5229 s | 1323 s |
+| detector | 90 | 3870 s | 57 s |
+| pattern | 3 | 1373 s | 470 s |
+| bias | 4 | 1002 s | 257 s |
+| im3 | 1 | 856 s | 856 s |
+| offset | 50 | 255 s | 6 s |
+| loop | 1 | 213 s | 213 s |
+| quiet | 30 | 180 s | 9 s |
+| powerup | 4 | 131 s | 35 s |
+| gain | 4 | 89 s | 36 s |
+| cmfb | 4 | 24 s | 6 s |
 
 ## 3. Commands
 
