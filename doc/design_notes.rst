@@ -704,7 +704,8 @@ current back out of vp, with M37 and M38 4u long against drain error. A
 110u rppd (R6) in series with M22 holds the top of VGC 104 mV under VDD
 at tt (51 mV at ss_hot, 205 mV at ff_cold), so the top clamp sits nearer
 VDD than the 0.15 V of the swept law. Held IM3 at tt (im3 bench, core
-extracted) is -48.8, -58.9 and -44.2 dBc at 2, 20 and 200 mVpp. At the
+extracted) is -48.8, -59.3 and -44.0 dBc at 2, 20 and 200 mVpp in the CI
+run of 45ca71c (-49.6, -57.7 and -44.5 dBc in that of d2b8593). At the
 im3 bench's settled VCTRL at tt, a3/a1 of one stage at 200 mVpp is -0.27
 V^-2 with the pair and +2.56 V^-2 without it at equal a1 (a3_sweep). With
 the deck's VCTRL points set to the channel's settled values at tt (0.721,
