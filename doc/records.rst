@@ -12,20 +12,20 @@ corners. Each names the make target and the commit it ran on. In the
 crossings and ramps runs vga_input, vga_stage and hpf are the extracted
 layouts and the other cells are schematics; make im3_compare runs every
 cell as a schematic, so that the variant without the cancelling pair
-needs no layout of its own. The crossings and ramps runs were made on
-commit 6412510. Commit 54e78f9 then added 0.15 pF on the demodulator's
-bias line, and commits 93fbe44 and 6b80fb4 the gate drive of design note
-7.19 and 0.5 pF on the tail bias line in bias_gen, which those two runs
-do not include; they were not rerun. The IM3 comparison was rerun on
-commit 6b80fb4.
+needs no layout of its own. The crossings run was made on commit
+a6671fe, the ramps run on commit 6412510, before the gate drive of
+design note 7.19, the 0.5 pF on bias_gen's tail bias line and the
+0.15 pF on the demodulator's bias line. The IM3 comparison ran on commit
+6b80fb4 and the a3/a1 sweep on commit d2b8593, whose circuits are those
+of a6671fe.
 
 1. Crossings
 ============
 
 `make crossings` runs the short benches (gain, cmfb, bias, offset,
 quiet, powerup, detector and loop) once at four corners that pair the
-ranges of the specification the other way round. It ran on commit
-6412510, the present circuit with the demodulator's larger input pairs,
+ranges of the specification the other way round. It ran on the circuits
+and benches of commit a6671fe, with the gate drive of design note 7.19,
 on nominal devices (--samples 0, so the rows that are judged over
 mismatch samples print their figures without a verdict). The corners
 are the following.
@@ -72,34 +72,34 @@ that run's log (build/records/crossings).
      - Range
    * - max_gain
      - at least 54 dB
-     - 54.03 dB
+     - 56.03 dB
      - ss_bcs
-     - 54.03 to 66.15 dB
+     - 56.03 to 67.93 dB
    * - bandwidth
      - at least 9 MHz
-     - 13.38 MHz
+     - 13.31 MHz
      - ff_wcs
-     - 13.38 to 17.06 MHz
+     - 13.31 to 16.99 MHz
    * - bias_startup
      - at most 5 us
-     - 0.26 us
+     - 0.29 us
      - ff_hot_low
-     - 0 to 0.26 us
+     - 0 to 0.29 us
    * - cmfb_phase_margin
      - at least 45 deg
-     - 81.99 deg
+     - 81.46 deg
      - ss_cold_high
-     - 81.99 to 88.84 deg
+     - 81.46 to 88.24 deg
    * - loop_alive (VCTRL span, short loop bench)
      - at least 50 mV
-     - 79.9 mV
-     - ff_wcs
-     - 79.9 to 215.6 mV
+     - 133.5 mV
+     - ff_hot_low
+     - 133.5 to 166.3 mV
    * - precharge_ramp_10us
      - at most 8 us
-     - 1.49 us
+     - 1.55 us
      - ss_bcs
-     - 1.05 to 1.49 us
+     - 1.05 to 1.55 us
    * - precharge_ramp_100us
      - at most 8 us
      - 0 us
@@ -107,14 +107,14 @@ that run's log (build/records/crossings).
      - 0 us
    * - precharge_level_10us
      - at least 300 mV
-     - 396.6 mV
+     - 395.8 mV
      - ss_bcs
-     - 396.6 to 692.6 mV
+     - 395.8 to 692.4 mV
    * - detector_floor, nominal
      - at least 170 mV
-     - 183.9 mV
+     - 183.7 mV
      - ff_hot_low
-     - 183.9 to 188.9 mV
+     - 183.7 to 188.9 mV
    * - detector_boost_idle, nominal
      - 1
      - 1
@@ -136,9 +136,10 @@ that run's log (build/records/crossings).
      - every crossing
      - 0 ns
 
-Maximum gain at ss_bcs keeps only 0.03 dB over its limit, the least
-margin of any row there. The stage-3 offset bench printed a nominal
-offset under 0.01 mV at every crossing; its row is judged over 50
+Maximum gain at ss_bcs keeps 2.03 dB over its limit, the least margin of
+any row there (0.03 dB on commit 6412510, before the gate drive). The
+stage-3 offset bench printed a nominal offset under 0.01 mV at every
+crossing; its row is judged over 50
 samples in CI and was not judged here. The whole channel bench (the
 regulated window, settling and overshoot) does not run at the crossings;
 it ran once at ff_hot_low while bias_gen was redesigned, before the
