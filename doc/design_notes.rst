@@ -767,3 +767,8 @@ the kick resistor of note 7.14. Its deck, taken from the CI run of
 45ca71c, now runs through: floor 177.7 mV, upward boost engaged at idle,
 carrier gate open 0.23 us after the step down, no boost on that step,
 droop 2.4 mV/us (scratch run).
+
+The ramp deck of the records, a deck with no rerun, stopped at tt on
+commit 611b0b7 at 99.65 us with a timestep too small at IBIAS. Its saved
+deck run again at reltol 8e-4 ran through to 250 us (AGC Channel
+Records, section 2).

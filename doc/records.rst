@@ -13,9 +13,8 @@ crossings and ramps runs vga_input, vga_stage and hpf are the extracted
 layouts and the other cells are schematics; make im3_compare runs every
 cell as a schematic, so that the variant without the cancelling pair
 needs no layout of its own. The crossings run was made on commit
-a6671fe, the ramps run on commit 6412510, before the gate drive of
-design note 7.19, the 0.5 pF on bias_gen's tail bias line and the
-0.15 pF on the demodulator's bias line. The IM3 comparison ran on commit
+a6671fe and the ramps run on commit 611b0b7, whose circuits are the
+same. The IM3 comparison ran on commit
 6b80fb4 and the a3/a1 sweep on commit d2b8593, whose circuits are those
 of a6671fe.
 
@@ -152,8 +151,9 @@ present peak detector, and regulated 2, 20 and 200 mVpp within a
 `make ramps` runs the 2 mVpp channel on 10 us and 100 us supply ramps at
 tt and ss_hot and judges acquisition, from the end of each ramp to the
 output within 1 dB of the level it settles to, against the startup limit
-of 100 us. It ran on commit 6412510 and gave the following (schematics
-of bias_gen, peak_det, error_amp and ask_demod, extracted core).
+of 100 us. It ran on commit 611b0b7 (the circuits of a6671fe, with the
+gate drive of design note 7.19) and gave the following (schematics of
+bias_gen, peak_det, error_amp and ask_demod, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -163,17 +163,23 @@ of bias_gen, peak_det, error_amp and ask_demod, extracted core).
      - 100 us ramp
      - Settled output
    * - tt
-     - 9.5 us
-     - 6.8 us
-     - 332 mVpp
+     - 7.3 us
+     - 5.6 us
+     - 330 mVpp
    * - ss_hot
-     - 22.9 us
-     - 12.2 us
-     - 406 mVpp
+     - 15.5 us
+     - 10.2 us
+     - 404 mVpp
 
-Both ramps are met at both corners. The level-decided precharge and hold
-clear that these runs exercise are also shown on every corner by the
-powerup block bench in CI.
+Both ramps are met at both corners. At tt the deck stopped at 99.65 us
+with a timestep too small at IBIAS, and signoff gave no figure. The
+figures above for tt come from that run's saved deck run again with
+reltol 8e-4 in place of 1e-3, as the command benches do after such a
+stop (design note 7.20), and post-processed by benches/ramp_post.py.
+On commit 6412510, before the gate drive, the same target gave 9.5 and
+6.8 us at tt and 22.9 and 12.2 us at ss_hot. The level-decided precharge
+and hold clear that these runs exercise are also shown on every corner
+by the powerup block bench in CI.
 
 3. IM3 with and without the cancelling pair
 ===========================================
