@@ -25,7 +25,7 @@ CROSSINGS := ff_hot_low,ss_cold_high,ss_bcs,ff_wcs
 SHORT     := gain cmfb bias offset quiet powerup detector loop
 COMPARE   := build/im3_compare
 
-.PHONY: help netlists gds stimuli signoff test unit crossings ramps a3_sweep im3_compare clean
+.PHONY: help netlists gds stimuli signoff test unit logic flow crossings ramps a3_sweep im3_compare clean
 
 help:  ## list the targets
 	@grep -E '^[a-z0-9_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 14
@@ -60,8 +60,15 @@ build/stim/%_stimulus.spice: benches/stimulus.py
 signoff: netlists gds stimuli  ## the main job: every configuration through signoff run
 	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status
 
-unit:  ## unit tests of the measurement module
+unit: logic  ## unit tests of the measurement code, and thr_search's directed cases
 	$(PYTHON) -m pytest -q tests
+
+logic:  ## thr_search: directed cases and the reset test in Icarus
+	sh logic/run.sh directed
+	sh logic/run.sh reset
+
+flow:  ## thr_search through the stock OpenROAD flow on ihp-sg13g2
+	$(PYTHON) benches/flow.py
 
 test: unit signoff  ## the unit tests and the whole sign-off run
 

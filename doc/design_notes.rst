@@ -772,3 +772,100 @@ The ramp deck of the records, a deck with no rerun, stopped at tt on
 commit 611b0b7 at 99.65 us with a timestep too small at IBIAS. Its saved
 deck run again at reltol 8e-4 ran through to 250 us (AGC Channel
 Records, section 2).
+
+8. Real-number model and threshold search
+=========================================
+
+The notes below come from the model bench and the logic bench at tt,
+run with signoff sim while the model was built (vga_input, vga_stage
+and hpf extracted, the other cells schematics).
+
+8.1 Model gain 1 dB above the chain
+-----------------------------------
+
+The first stage runs drove each stage's input at VCM. In the chain the
+input of stages 2, 3, 5 and 6 sits at the output common mode of the stage
+before, which lies 25 mV under to 34 mV over VCM at tt (VCTRL 0.6875 V),
+and the triode's gate drive is referred to VSS, so the gain follows the
+input common mode by up to 42 dB/V a stage where the law is steepest.
+The model then read 0.3 dB high at the top of the range and up to 1.58 dB
+high at 0.6875 V. Each stage run now also moves its input common mode by
+30 mV and records the gain and output common mode there, and the model
+carries the common mode from stage to stage (stages 1 and 4 start at
+VCM). The worst error at tt fell to 0.51 dB. Gains are tabled in dB,
+since interpolating the linear gain between points 25 mV apart reads high
+where the law is exponential.
+
+8.2 Regulated level 2.6 dB under the channel's
+----------------------------------------------
+
+With the peak detector run alone, the model regulated at 244 mVpp where
+the channel regulates at 330 mVpp (VCTRL 714 against 721 mV at 2 mVpp).
+A 45 us leg of the channel at 2 mVpp (scratch run at tt, KLU) showed VPK
+at 185 mV for a detector input of 158 mV peak, against about 250 mV in the
+block run at that input. The block run had left out VPK's load, the error
+amplifier's input divider of about 1 MOhm against the readout's rppd of
+about 330 kOhm. With the error amplifier on VPK, and the carrier fed from
+a 20 kOhm stand-in for stage 6 through the detector filter, the model
+regulates at 332 to 335 mVpp with VCTRL at 722, 667 and 562 mV for 2, 20
+and 200 mVpp, against 721, 668 and 561 mV on transistors (design note
+7.19).
+
+8.3 Peak detector release and attack
+------------------------------------
+
+A constant release rate, read from a step down from 0.3 to 0.15 V peak,
+left the model's hold 26 % under the peak between carrier cycles, while
+VPK in the block run ripples by about 3 %. That step runs with the
+over-level release on. The release with the carrier present is now read
+below the over-level threshold (0.12 to 0.06 V peak) as a time constant,
+1.6 us at tt, and the over-level release as a rate of its own.
+
+The attack was first a charge time constant fitted to VPK's rise after a
+step up. It came out near 300 ns, so at 200 mVpp the over-level release
+held the model's VPK at its threshold after a 6 dB step up, and the step
+settled with a time constant of 12.4 us against 5.0 us on transistors.
+In the block run VPK rises with a time constant of 0.4 to 0.5 us after
+every step, above the over-level threshold as well as under it, which is
+a lag of the readout and not a slow charge. The model's hold now follows
+each carrier peak within a few nanoseconds and VPK lags it by the time
+read from a step under the threshold. The model's time constants at tt
+are then 2.2 and 3.2 us at 2 mVpp, 2.7 and 3.8 us at 20 mVpp, and 6.4 and
+5.7 us at 200 mVpp, against 2.0 and 2.5, 2.5 and 3.5, and 6.1 and 5.0 us
+on transistors (README, CI run of 45ca71c).
+
+The transfer table also lacked a point at zero input, so the model's VPK
+never fell under 70 mV with no carrier and the upward boost never
+engaged. The floor with no carrier (0.6 mV at tt) now closes the table.
+
+8.4 Idle in noise on the model
+------------------------------
+
+With the chain's input-referred noise at the clamp from .noise (16.1
+nV/rtHz at 6 MHz at tt) as seeded white noise at the model's input, the
+idle model settles at VCTRL 0.90 V with VPK near 0.17 V, and DOUT is
+high for the whole idle at code 100. The loop regulates on its own noise,
+as the design review found for the circuit (R29, V1 and V2), so the
+threshold search on the model finds no quiet code and returns 111 with
+both flags. The figures are printed by the model and model_noise benches
+and judged by no row. The logic bench therefore runs the cases that
+force DOUT on the model without noise, where only the forcing makes a
+code noisy.
+
+8.5 Icarus traps
+----------------
+
+Four behaviours of Icarus 13 were met. $finish(1) ends vvp with status
+0, so the model's checks use $fatal. A string compared in a continuous
+assignment stopped vvp with an internal error, and $isunknown on a
+concatenation of known bits returned true, so the testbench decodes its
+case name once and tests for X with a reduction XOR. The name before is
+reserved in SystemVerilog and cannot name a variable.
+
+8.6 Search reference opened its first window early
+--------------------------------------------------
+
+The logic bench's own reference first opened a window SETTLE_CYCLES after
+the request, while the search waits WAIT_CYCLES first, so the climbing
+case failed on a VCTRL read 400 us too early. The reference now waits
+the search's own count before its first window.

@@ -13,7 +13,9 @@ AGC Channel Design Review
 The findings below were raised against the plan of the channel, first
 by hand calculation from the kit's model cards and then on the first
 circuit (R11 to R27). A second reading of the plan and the specification
-added three cases (S1 to S3). Each row gives the failing case, its
+added three cases (S1 to S3). The review of the plan for the idle, the
+supply and the threshold search added V1 to V5, and a case it found
+without showing a failure is listed here as V6. Each row gives the failing case, its
 severity, the fix in the circuit, and the run that shows it. Figures
 named in the last column are in the README's results table, from the
 schematic run named there.
@@ -305,3 +307,36 @@ figures are in the README's results table.
        channel as a make target, and each leg of a whole-channel bench in
        its own ngspice run.
      - CI time and the CPU time of each bench in the README
+   * - V2
+     - Idle noise keeps the detector out of its no-carrier state, so a
+       search that waits a fixed count for VCTRL and a burst judged from
+       the noise-free operating point assume a state that noise removes.
+     - high
+     - The search's wait is sized from the slowest climb of VCTRL to its
+       idle level that the model shows with the chain's noise from
+       .noise at any corner, with a margin (README). The idle in noise is
+       printed by the model and model_noise benches. The circuit still
+       regulates on its own noise at idle (design note 8.4).
+     - model bench, idle_climb_us at every corner; logic bench, climbing
+       case
+   * - V3
+     - A two-flop synchroniser samples DOUT once a clock, so noise pulses
+       of 100 ns pass as quiet in most windows.
+     - high
+     - DOUT sets the catch flop asynchronously, the catch is cleared at
+       each window's start and read through the synchroniser after the
+       window's last edge.
+     - logic bench, pulses case (50 ns pulses between clock edges), and
+       the planted fault that samples DOUT with the clock
+   * - V6
+     - Codes 110 and 111, which a search in noise chooses, receive no
+       pattern on transistors in any bench.
+     - medium
+     - A row receives the 2 mVpp pattern at code 111 at tt.
+     - pattern_top bench, ask_top_code
+
+The findings of the review of the drawn channel (R28 to R43) and of the
+revised plan (V1, V4 and V5) that concern the supply, the idle noise, the
+cold tails, the cancelling pair and the layout's symmetry are not yet
+answered in the circuit. They are kept in the plan's review and are the
+next circuit work.
