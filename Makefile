@@ -25,7 +25,7 @@ CROSSINGS := ff_hot_low,ss_cold_high,ss_bcs,ff_wcs
 SHORT     := gain cmfb bias offset quiet powerup detector loop
 COMPARE   := build/im3_compare
 
-.PHONY: help netlists gds stimuli signoff test unit logic flow crossings ramps a3_sweep im3_compare clean
+.PHONY: help netlists gds stimuli signoff test unit logic flow plots crossings ramps a3_sweep im3_compare clean
 
 help:  ## list the targets
 	@grep -E '^[a-z0-9_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 14
@@ -69,6 +69,12 @@ logic:  ## thr_search: directed cases and the reset test in Icarus
 
 flow:  ## thr_search through the stock OpenROAD flow on ihp-sg13g2
 	$(PYTHON) benches/flow.py
+
+# the datasheet's plots from a sign-off run folder (RUN=...)
+RUN ?= build/signoff/agc_channel
+plots:  ## the datasheet's plots under doc/plots from the run in RUN
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plot_datasheet.py $(RUN) doc/plots
 
 test: unit signoff  ## the unit tests and the whole sign-off run
 

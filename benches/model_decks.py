@@ -196,13 +196,9 @@ def stage_deck(variant, vdd, header, netlist):
 # Transistor chain at the comparison points
 # ------------------------------------------------------------------
 
-CHAIN_DECK = """Chain gain at 6 MHz at the comparison points
-.include {header}
-.include {netlist}
-.include {root}/spice/vga_chain.spice
-.option method=gear reltol=1e-4
-
-{bias}
+# the whole chain with bias_gen and stage 6's real load, driven through
+# 1 kOhm a side (whose noise counts in .noise)
+CHAIN_CIRCUIT = """{bias}
 xea IBEA IBEA 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
 
 * differential source from VCM through 1 kOhm a side
@@ -214,6 +210,15 @@ rinn   sn INN 1k
 
 xchain VDD 0 INP INN OUTP OUTN VG VGC NB VCM vga_chain
 {detectors}
+"""
+
+CHAIN_DECK = """Chain gain at 6 MHz at the comparison points
+.include {header}
+.include {netlist}
+.include {root}/spice/vga_chain.spice
+.option method=gear reltol=1e-4
+
+{circuit}
 
 .control
 {grid}
@@ -236,8 +241,8 @@ end
 
 def chain_deck(vdd, header, netlist, root):
     """The whole chain, loaded as in the channel, at the comparison points."""
-    return CHAIN_DECK.format(header=header, netlist=netlist, root=root, bias=BIAS,
-                             detectors=detector_load(),
+    circuit = CHAIN_CIRCUIT.format(bias=BIAS, detectors=detector_load())
+    return CHAIN_DECK.format(header=header, netlist=netlist, root=root, circuit=circuit,
                              grid=vector_text("grid", compare_grid(vdd)))
 
 
@@ -480,18 +485,7 @@ NOISE_DECK = """Chain noise at VCTRL {vctrl}
 * Sparse in place of the configuration's KLU, which breaks .noise
 .option method=gear reltol=1e-4 sparse
 
-{bias}
-xea IBEA IBEA 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
-
-* differential source from VCM through 1 kOhm a side, whose noise counts
-vsig   sig 0 DC 0 AC 1
-esp    sp VCM sig 0 0.5
-esn    sn VCM sig 0 -0.5
-rinp   sp INP 1k
-rinn   sn INN 1k
-
-xchain VDD 0 INP INN OUTP OUTN VG VGC NB VCM vga_chain
-{detectors}
+{circuit}
 
 .control
 set wr_singlescale
@@ -529,6 +523,6 @@ def resistor_deck(header, netlist):
 
 
 def noise_deck(vdd, header, netlist, root, vctrl):
-    return NOISE_DECK.format(header=header, netlist=netlist, root=root, bias=BIAS,
-                             detectors=detector_load(),
+    circuit = CHAIN_CIRCUIT.format(bias=BIAS, detectors=detector_load())
+    return NOISE_DECK.format(header=header, netlist=netlist, root=root, circuit=circuit,
                              vctrl=f"{vctrl:.4g}")

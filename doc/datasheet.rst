@@ -1,0 +1,1086 @@
+.. ------------------------------------------------------------------
+.. datasheet.rst
+.. Datasheet of the AGC channel
+.. ------------------------------------------------------------------
+
+=======================
+AGC Channel Datasheet
+=======================
+
+1. Design
+=========
+
+The channel is the IF automatic-gain-control and ASK demodulation path of
+a wake-up receiver, built in IHP SG13G2 low-voltage devices for a 1.2 V
+supply. It takes a differential 6 MHz carrier of 2 to 200 mVpp, holds the
+amplitude at the output of its sixth stage constant, and slices 1 Mbps ASK
+to a CMOS data output. All blocks are built at transistor level and
+simulated in ngspice.
+
+1.1 Block diagram
+-----------------
+
+The diagram shows the signal path and the gain loop.
+
+::
+
+              +-------+   +-------+   +-------+   +-----+   +-------+   +-------+   +-------+
+    INP/INN ->| VGA 1 |-->| VGA 2 |-->| VGA 3 |-->| HPF |-->| VGA 4 |-->| VGA 5 |-->| VGA 6 |--+--> OUTP/OUTN
+              +---^---+   +---^---+   +---^---+   +-----+   +---^---+   +---^---+   +---^---+  |
+                  |  VG, VGC, NB |           |                  |           |           |   +-----+
+                  +-----------+-----------+---------------------+-----------+-----------+   | HPF |
+                  |                                                                         +--+--+
+              bias_gen <-- VCTRL <-- error_amp <-- VPK <-- peak_det <-----------------------+  |
+       (constant-gm core, VCM,          ^                   ^ own carrier gate                 |
+        gate drive, precharge)         VREF                 VREF                   ask_demod <-+--> DOUT
+                                                                            C[2:0] -->
+
+1.2 Blocks
+----------
+
+Each leaf block is one xschem schematic. The two levels above them,
+vga_chain and agc_channel, are hand-written SPICE. The table lists the
+cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Cell
+     - Function
+   * - vga_input
+     - Stage 1. NMOS differential pair with a triode NMOS between its
+       sources, whose gate VG sets the gain, and a second triode pair in
+       the degeneration, gated from VGC, that cancels part of the stage's
+       third-order term. Large common-centroid input devices keep the input
+       offset low.
+   * - vga_stage
+     - Stages 2 to 6. The same circuit with smaller input devices for
+       bandwidth.
+   * - hpf
+     - Series cap_cmim with rppd shunts to VCM. One instance sits between
+       stages 3 and 4 and blocks the offset of the first three stages. A
+       second instance feeds the detectors, so the offset of stages 4 to 6
+       reaches neither the regulated level nor the slicing threshold.
+   * - peak_det
+     - Rectifies the differential signal into a current, holds its peak on
+       a capacitor and reads it across rppd as VPK, referred to VSS. The
+       release of the hold is gated by a carrier detector in the cell.
+   * - error_amp
+     - OTA that compares VPK with VREF and integrates the error on the loop
+       capacitor at VCTRL, with a slew boost in each direction for large
+       errors.
+   * - ask_demod
+     - Double-differential rectifier, threshold current set by C[2:0],
+       integrating node and a two-inverter slicer with a small
+       positive-feedback kick.
+   * - bias_gen
+     - Constant-gm core on rppd with its start-up circuit, the tail bias NB,
+       VCM, the gate drive that maps VCTRL to VG and VGC, the VCTRL clamp,
+       the level-decided VCTRL precharge, and the mirrors of IBIAS.
+   * - vga_chain
+     - vga_input, two vga_stage, hpf and three vga_stage, with estimated
+       wire loads.
+   * - agc_channel
+     - bias_gen, vga_chain, the detector hpf, peak_det, error_amp and
+       ask_demod.
+
+OUTP and OUTN are DC-coupled, for an ADC or for test.
+
+1.3 Layout
+----------
+
+vga_input, vga_stage and hpf are drawn by Magic Tcl scripts with the PDK's
+device generators, checked by DRC and LVS, and enter every bench of the
+channel as their extracted netlists. Stages 4 to 6 reuse the extracted
+vga_stage. The input pairs are common-centroid, with a cross-quad in
+vga_input. The other cells are simulated as schematics with junction areas
+and estimated wire loads.
+
+.. figure:: plots/layout_vga_stage.png
+   :width: 60 %
+
+   vga_stage as drawn (doc/plot_layout.py from the GDS of the build).
+
+.. figure:: plots/layout_hpf.png
+   :width: 60 %
+
+   hpf as drawn (doc/plot_layout.py from the GDS of the build).
+
+2. Operation
+============
+
+2.1 Regulation
+--------------
+
+The loop holds the differential amplitude at OUTP and OUTN at a level set
+by VREF. The peak detector turns the amplitude at the detector hpf into
+VPK, the error amplifier compares VPK with VREF, and VCTRL moves the gain
+of all six stages until the two agree. A higher VCTRL gives more gain, so
+VCTRL settles low for a large input and high for a small one. VCTRL is a
+pin and can serve as a signal-strength indication.
+
+The gate drive in bias_gen maps VCTRL to the triode gates, VG for the main
+triode and VGC for the cancelling pair, about 0.5 V above VG at tt (design
+note 7.19). It makes the chain gain in dB close to linear in VCTRL, which
+keeps the loop time constant within a narrow range from 2 to 200 mVpp
+(section 5). VCTRL is clamped one way near the point where the gain stops
+rising, so that an idle receiver, whose integrator runs to its top, stays
+on the gain range. With the clamp threshold at a sixth of the converter's
+tail, idle VCTRL sat 31 to 33 mV above the point 1 dB under the maximum
+gain at 85 C when the clamp was set (design note 7.8).
+
+2.2 Detector gating
+-------------------
+
+The hold of the peak detector charges on each carrier peak above it. How
+it is released depends on the carrier gate, which compares the rectified
+input with a share of the held peak plus a fixed margin, so that it still
+opens after a 6 dB step down under mismatch.
+
+- While a carrier is present the hold is released fast, so a step up
+  does not wind the gain down.
+- While no carrier is present the hold droops slowly, so the zeros of the
+  ASK data keep the peak.
+- Whenever VPK is above 1.2 VREF the hold is released fast, whatever the
+  gate says, so that a burst into an idle receiver does not leave the gain
+  at its floor.
+
+With no carrier VPK falls well below VREF, because the rectifier leaves no
+standing current. The error amplifier then engages its upward boost, which
+is set at 0.12 VREF from an rppd divider. Because that threshold is
+referred to VREF, a 6 dB step down stays on the linear transconductance at
+-40 C while an idle or power-up error still engages the boost at 85 C.
+Above 2.2 VREF the error amplifier sinks a bounded current from VCTRL.
+
+2.3 Power-up
+------------
+
+At power-up VCTRL is precharged through a one-way device to a replica of
+the triode onset, so the loop does not slew through the range where the
+chain has no gain. The precharge starts once the core current, NB and the
+gate-drive current exist, and stops when the gate-drive current reaches
+its onset reference. A power-on node held while the bias current is absent
+clears the hold capacitor. Both are decided by levels and not by an RC
+time, so they work on slow supply ramps as well (section 8.3).
+
+2.4 Demodulator and threshold code
+----------------------------------
+
+ask_demod rectifies the output of the detector hpf in two differential
+pairs, subtracts the two halves, and compares the result with a sink
+current on an integrating capacitor. A slicer of two inverters drives
+DOUT, which is high on a carrier. The sink is a fixed unit of two plus
+binary-weighted units of one, two and four switched by C0, C1 and C2, so a
+higher code raises the threshold. The default code is 100. At code 100 the
+slicer trips at about 40 mV of differential input either side of its
+centre, and the centre has a sigma of 4.4 mV over mismatch (design note
+7.16, a DC sweep on the schematic).
+
+2.5 Threshold search
+--------------------
+
+The threshold search thr_search chooses C[2:0] at start-up, with no signal
+at the input. It is synthesisable SystemVerilog in logic/thr_search.sv,
+clocked from the microcontroller. After start it sets code 000 and waits
+for VCTRL to reach its idle level. It then watches DOUT at each code in
+turn for a window, moving up while DOUT was high at any time in the
+window. It keeps the first code that stayed quiet plus one step. The code
+saturates at 111, where no_margin is asserted, and no_quiet is asserted as
+well when no code was quiet. DOUT sets a catch flop asynchronously, so a
+noise pulse between two clock edges is kept. The catch is cleared at the
+start of each window and read at its end through a two-flop synchroniser.
+
+The table gives the ports and parameters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port or parameter
+     - Kind
+     - Description
+   * - clk
+     - input
+     - Clock from the microcontroller. The bench runs it at 1 MHz, and the
+       flow constrains it to a 100 ns period.
+   * - rst_n
+     - input
+     - Asynchronous reset, active low. Sets code 100 and clears the flags.
+   * - start
+     - input
+     - Starts a search from the idle state.
+   * - dout
+     - input
+     - DOUT of the channel, asynchronous to clk.
+   * - code[2:0]
+     - output
+     - Threshold code to C2, C1 and C0. Steps up from 000 during the
+       search, then holds the chosen code.
+   * - busy
+     - output
+     - High while the search runs.
+   * - done
+     - output
+     - High from the end of a search until the next start.
+   * - no_margin
+     - output
+     - The search ended at 111 without a quiet code below it.
+   * - no_quiet
+     - output
+     - No code was quiet. The code is 111.
+   * - WAIT_CYCLES
+     - parameter
+     - 400 clock cycles of waiting after start, meant to cover the climb of VCTRL to its idle level in noise. The logic bench
+       checks that VCTRL lies within 10 mV of its final value when the
+       first window opens.
+   * - SETTLE_CYCLES
+     - parameter
+     - 8 cycles after each code change before its window opens.
+   * - WINDOW_CYCLES
+     - parameter
+     - 200 cycles for which DOUT is watched at each code.
+
+The decision waits two further cycles after each window, the latency of
+the synchroniser. At 1 MHz a search that tries all eight codes takes about
+2.1 ms.
+
+3. Ports
+========
+
+The channel is the subcircuit agc_channel in spice/agc_channel.spice. The
+table lists its ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V
+   * - INP, INN
+     - input
+     - IF input, 2 to 200 mVpp differential, DC-coupled, common mode at VCM
+   * - VREF
+     - input
+     - Sets the regulated amplitude
+   * - IBIAS
+     - input
+     - Reference current sunk by the channel
+   * - C0, C1, C2
+     - input
+     - Demodulator threshold code, CMOS levels, C2 the most significant
+   * - DOUT
+     - output
+     - Demodulated data, CMOS, high on a carrier
+   * - OUTP, OUTN
+     - output
+     - Regulated IF output of stage 6
+   * - VCM
+     - output
+     - Common-mode reference for the source that drives INP and INN
+   * - VCTRL
+     - output
+     - Gain control voltage, high impedance
+
+4. Operating conditions
+=======================
+
+The benches apply the conditions below wherever the pin or node is
+present, and the figures of section 5 hold under them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Condition
+     - Value
+   * - Supply
+     - 1.08 to 1.32 V, ramped from 0 V in 1 us in every transient
+   * - Temperature
+     - -40 to 85 C
+   * - Input
+     - 6 MHz carrier, 2 to 200 mVpp differential, 1 Mbps ASK, from 1 kOhm
+       on each side with its common mode taken from VCM
+   * - VREF
+     - 0.185 V through 10 kOhm, with 10 pF at the pin
+   * - IBIAS
+     - 10 uA, with 1 pF at the pin
+   * - OUTP, OUTN load
+     - 50 fF each
+   * - DOUT load
+     - One sg13g2_inv_1 gate
+   * - Loop capacitor
+     - Discharged at the start of each transient
+
+The corners below are the ones signed off. The passives (rppd and
+cap_cmim) take the corner named in the last column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Supply
+     - Temperature
+     - Passives
+   * - tt
+     - tt
+     - 1.20 V
+     - 27 C
+     - typical
+   * - ss_hot
+     - ss
+     - 1.08 V
+     - 85 C
+     - wcs
+   * - ss_cold
+     - ss
+     - 1.08 V
+     - -40 C
+     - wcs
+   * - ff_cold
+     - ff
+     - 1.32 V
+     - -40 C
+     - bcs
+
+The crossings of these ranges the other way round are recorded apart
+(section 8.4).
+
+5. Results
+==========
+
+The table gives the rows of the sign-off run. The figures in the first 28
+rows come from `signoff run signoff/agc_channel.toml` in the CI run of
+commit 45ca71c on a clean clone, as listed in the README. The last column
+names the netlist. "Core extracted" means that vga_input, vga_stage and
+hpf are their extracted layouts and the other cells are schematics. "Block
+schematics" means a bench of bias_gen, peak_det, error_amp or ask_demod in
+which no cell but the detector hpf is extracted. That run did not measure
+the last nine rows. Each row gives the worst figure, where it fell, and
+the range over the corners or samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 11 11 11 14 8 17
+
+   * - Row
+     - Limit
+     - Worst
+     - At
+     - Range
+     - Status
+     - Netlist
+   * - Maximum gain at 6 MHz, whole chain
+     - at least 54 dB
+     - 58.16 dB
+     - ss_cold
+     - 58.16 to 66.86
+     - met
+     - core extracted
+   * - Upper -3 dB frequency at maximum gain
+     - at least 9 MHz
+     - 13.81 MHz
+     - ss_cold
+     - 13.81 to 16.14
+     - met
+     - core extracted
+   * - Spread of the settled output for 2, 20 and 200 mVpp
+     - at most 3 dB
+     - 0.170 dB
+     - ss_hot
+     - 0.056 to 0.170
+     - met
+     - core extracted
+   * - Supply ramp to output regulated within 1 dB
+     - at most 100 us
+     - 16.4 us
+     - ss_hot
+     - 12.7 to 16.4
+     - met
+     - core extracted
+   * - Settling within 1 dB after a 6 dB step
+     - at most 20 us
+     - 11.0 us
+     - ss_hot
+     - 4.36 to 11.0
+     - met
+     - core extracted
+   * - Envelope overshoot after a 6 dB step
+     - at most 1.5 dB
+     - 0.133 dB
+     - ff_cold
+     - 0.005 to 0.133
+     - met
+     - core extracted
+   * - Start-up of the constant-gm core
+     - at most 5 us
+     - 0.29 us
+     - ss_hot
+     - 0 to 0.29
+     - met
+     - block schematics
+   * - Phase margin of every stage's common-mode loop
+     - at least 45 deg
+     - 81.7 deg
+     - ss_cold
+     - 81.7 to 87.4
+     - met
+     - core extracted
+   * - Stage 3 output offset, 3 sigma of 50 samples
+     - within 150 mV
+     - 116.7 mV
+     - tt
+     - -106.6 to 116.7
+     - met
+     - core extracted
+   * - Bits of the 32-bit pattern at 2 mVpp, typical
+     - 32
+     - 32
+     - tt
+     - 32
+     - met
+     - core extracted
+   * - Bits of the 32-bit pattern at 2 mVpp, every corner
+     - 32
+     - 32
+     - every corner
+     - 32
+     - met
+     - core extracted
+   * - Supply current while receiving
+     - at most 1000 uA
+     - 442.9 uA
+     - tt
+     - 442.9
+     - met
+     - core extracted
+   * - Two-tone IM3, gain held (stretch)
+     - at most -40 dBc
+     - -44.0 dBc
+     - tt
+     - -59.3 to -44.0 over the legs
+     - met
+     - core extracted
+   * - Burst into an idle receiver, 2 or 200 mVpp
+     - at most 40 us
+     - 31.2 us
+     - ss_cold, 200 mVpp
+     - 6.27 to 31.2
+     - met
+     - core extracted
+   * - Step down at threshold code 111
+     - at most 20 us
+     - 11.0 us
+     - ss_hot
+     - 4.36 to 11.0
+     - met
+     - core extracted
+   * - Worst acquisition to the start of the pattern
+     - at least 0 us
+     - 71.6 us
+     - ss_hot
+     - 71.6 to 75.3
+     - met
+     - core extracted
+   * - Span of the settled VCTRL, 2 to 200 mVpp
+     - at least 50 mV
+     - 130.4 mV
+     - ss_cold
+     - 130.4 to 160.4
+     - met
+     - core extracted
+   * - Short two-leg loop run, VCTRL span (tt only)
+     - at least 50 mV
+     - 160.4 mV
+     - tt
+     - 160.4
+     - met
+     - core extracted
+   * - Drift of VCTRL in the last 10 us of idle
+     - at most 10 mV
+     - 0.068 mV
+     - ss_hot
+     - 0.002 to 0.068
+     - met
+     - core extracted
+   * - DOUT high with no input at code 100, 30 samples
+     - 0 ns
+     - 0 ns
+     - tt
+     - 0
+     - met
+     - block schematics
+   * - Pattern at 2 mVpp under mismatch, 3 samples
+     - 32
+     - 32
+     - tt
+     - 32
+     - met
+     - core extracted
+   * - Precharge released after a 10 us ramp
+     - at most 8 us
+     - 1.85 us
+     - ss_cold
+     - 0.99 to 1.85
+     - met
+     - block schematics
+   * - Precharge released after a 100 us ramp
+     - at most 8 us
+     - 0 us
+     - every corner
+     - 0
+     - met
+     - block schematics
+   * - VCTRL at the precharge release, 10 us ramp
+     - at least 300 mV
+     - 398.2 mV
+     - ss_hot
+     - 398.2 to 671.0
+     - met
+     - block schematics
+   * - Detector floor against VREF, 50 samples at ss_hot
+     - at least 170 mV
+     - 172.6 mV
+     - ss_hot sample 19
+     - 172.6 to 195.1
+     - met
+     - block schematics
+   * - Upward boost engaged with no carrier, 50 samples
+     - 1
+     - 1
+     - ss_hot
+     - 1
+     - met
+     - block schematics
+   * - Carrier gate open after a 6 dB step down, 20 samples
+     - 1
+     - 1
+     - ss_hot, ff_cold
+     - 1
+     - met
+     - block schematics
+   * - Upward boost engaged by a 6 dB step down, 20 samples
+     - 0
+     - 0
+     - ss_cold, ff_cold
+     - 0
+     - met
+     - block schematics
+   * - Droop of VPK over four zero bits, carrier gate shut, 20 samples
+     - at most 4 mV/us
+     - to be filled from the final CI run
+     - to be filled from the final CI run
+     - to be filled from the final CI run
+     - to be filled from the final CI run
+     - block schematics
+   * - Model gain at 6 MHz against the transistor chain, worst over the
+       control range
+     - at most 1.5 dB
+     - to be filled from the final CI run
+     - to be filled from the final CI run
+     - to be filled from the final CI run
+     - to be filled from the final CI run
+     - model against core extracted
+   * - Bits of the 32-bit pattern at 2 mVpp with threshold code 111
+     - 32
+     - to be filled from the final CI run
+     - tt
+     - to be filled from the final CI run
+     - to be filled from the final CI run
+     - core extracted
+   * - Bit errors at 1 mVpp on the model with noise from .noise (stretch)
+     - 0
+     - to be filled from the final CI run
+     - tt
+     - to be filled from the final CI run
+     - to be filled from the final CI run
+     - model
+   * - Failures of the threshold search's self-checking bench
+     - 0
+     - to be filled from the final CI run
+     - model at tt
+     - to be filled from the final CI run
+     - to be filled from the final CI run
+     - RTL around the model
+   * - Outputs of the threshold search unknown after reset
+     - 0
+     - to be filled from the final CI run
+     - Icarus
+     - to be filled from the final CI run
+     - to be filled from the final CI run
+     - RTL
+   * - Routing and DRC violations of the threshold search
+     - 0
+     - to be filled from the final CI run
+     - routed layout
+     - to be filled from the final CI run
+     - to be filled from the final CI run
+     - routed layout
+   * - Worst setup slack of the threshold search, 5 % derate
+     - at least 0 ns
+     - to be filled from the final CI run
+     - slow, 1.08 V, 125 C
+     - to be filled from the final CI run
+     - to be filled from the final CI run
+     - routed layout
+   * - Worst hold slack of the threshold search, 5 % derate
+     - at least 0 ns
+     - to be filled from the final CI run
+     - fast, 1.32 V, -40 C
+     - to be filled from the final CI run
+     - to be filled from the final CI run
+     - routed layout
+
+The channel bench of the same CI run (commit 45ca71c, core extracted) also
+gives the loop time constant after each 6 dB step, the time for the error
+in dB to fall to 1/e. The table lists it in microseconds for the first and
+the second step (up then down at 2 and 20 mVpp, down then up at 200 mVpp),
+with the regulated output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 2 mVpp
+     - 20 mVpp
+     - 200 mVpp
+     - Regulated output
+   * - tt
+     - 2.0 / 2.5
+     - 2.5 / 3.5
+     - 6.1 / 5.0
+     - 330 to 336 mVpp
+   * - ss_hot
+     - 4.1 / 4.9
+     - 3.0 / 4.0
+     - 7.5 / 5.5
+     - 405 to 413 mVpp
+   * - ss_cold
+     - 2.9 / 2.9
+     - 2.7 / 3.1
+     - 4.4 / 4.1
+     - 382 to 384 mVpp
+   * - ff_cold
+     - 1.2 / 1.4
+     - 2.5 / 3.0
+     - 3.3 / 3.0
+     - 278 to 280 mVpp
+
+The regulated level moves by 3.4 dB over the corners, while each corner
+holds its three inputs within 0.17 dB. In the same run the two-tone IM3 at
+tt, with the gain held at each leg's settled VCTRL, is -48.8, -59.3 and
+-44.0 dBc at 2, 20 and 200 mVpp. With the loop closed it is -21.8, -19.2
+and -30.2 dBc. That second figure is the loop's cross-modulation and not
+the chain's distortion, because the peak detector follows the 200 kHz beat
+of the two tones and the loop moves the gain with it.
+
+The plots below are made from one run folder by `make plots RUN=FOLDER`
+(doc/plot_datasheet.py). Each transistor trace comes from the whole
+channel with the core extracted.
+
+.. figure:: plots/regulation.png
+   :width: 80 %
+
+   Settled output against input (channel bench, mean envelope over the
+   5 us before the first step, filled markers) and the same on the model
+   (model bench, 55 to 60 us, open markers). Run: to be filled from the
+   final CI run.
+
+.. figure:: plots/steps.png
+   :width: 80 %
+
+   Envelope after each 6 dB step at tt, in dB against the level before
+   that step, with the 1 dB band. Each trace is cut at the neighbouring
+   event. Channel bench, core extracted. Run: to be filled from the final
+   CI run.
+
+.. figure:: plots/pattern.png
+   :width: 80 %
+
+   Preamble and 32-bit pattern at 2 mVpp, code 100, at tt (pattern bench,
+   core extracted). The bench runs only mismatch samples, so the plot shows
+   the first one. The dotted line marks the start of the pattern, and the
+   grey trace the keying of the input. Run: to be filled from the final CI
+   run.
+
+.. figure:: plots/im3.png
+   :width: 80 %
+
+   Two-tone IM3 at 5.9 and 6.1 MHz at tt, with the gain held and with the
+   loop closed, against the stretch limit (im3 bench, core extracted).
+   Run: to be filled from the final CI run.
+
+6. Real-number model
+====================
+
+model/ holds a real-number SystemVerilog model of the channel for chip
+simulation, one module per block. agc_model is the top level. It runs on a
+clock of 2 ns and takes the input as a real differential voltage. Each
+block reads its laws from tables and scalars that benches/model.py writes
+from block runs of the transistor cells at the same corner, so the model
+follows the corner and the extracted core. The model bench compares the
+model's chain gain at 6 MHz with the transistor chain at the midpoints of
+the VCTRL grid of the block runs, which no fit uses. That grid runs from
+0.1 V in steps of 25 mV to 50 mV under VDD. The control range of the
+comparison is the set of points at which the transistor chain has at least
+-5 dB of gain, the bottom of the budgeted range.
+
+The loop on the model follows the transistors closely at tt. While the
+model was built (signoff sim at tt, core extracted), it regulated at 332
+to 335 mVpp with VCTRL at 722, 667 and 562 mV for 2, 20 and 200 mVpp,
+against 721, 668 and 561 mV on transistors (design note 8.2). Its loop
+time constants after the 6 dB steps were 2.2 and 3.2 us at 2 mVpp, 2.7 and
+3.8 us at 20 mVpp, and 6.4 and 5.7 us at 200 mVpp, against the transistor
+figures of section 5 (design note 8.3).
+
+6.1 Running the model
+---------------------
+
+The model is compiled in Icarus with a testbench from model/tb and run
+with the folder of parameter files that the model bench wrote, which is
+params/ in the bench's folder of a run (RUN/spec/model/CORNER/params for a
+sign-off run folder RUN).
+
+::
+
+    iverilog -g2012 -s model_run_tb -o run.vvp \
+        model/tb/model_run_tb.sv model/tb/input_noise.sv model/*.sv
+    vvp -n run.vvp +params=RUN/spec/model/tt/params \
+        +amplitude=1e-3 +end=150e-6 +out=run.txt
+
+model_run_tb writes the columns time, vout, vctrl, vpk and dout, and takes
+the plusargs below. model_gain_tb reads a list of VCTRL points from
+compare.txt in the same folder and prints the chain gain at each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Plusarg
+     - Meaning
+   * - +params=FOLDER
+     - Folder of the parameter files (required)
+   * - +end=S, +out=FILE
+     - End time in seconds and output file (required)
+   * - +amplitude=V
+     - Peak amplitude of the 6 MHz carrier
+   * - +factor=K, +step=S, +back=S
+     - The amplitude is multiplied by K from step to back
+   * - +off=S
+     - The carrier stops at this time
+   * - +pattern=FILE, +pattern_at=S
+     - Bits that key the carrier, one a line, from pattern_at on
+   * - +noise=D, +seed=N
+     - White input noise of density D in V/rtHz, seeded
+   * - +code=N
+     - Threshold code, 0 to 7 (default 4)
+   * - +record=S
+     - Interval of the output rows (default 2 ns)
+
+6.2 Equations
+-------------
+
+The table gives the equation of each module. Each law written as a
+function of VCTRL, vin or the hold is a table, interpolated linearly and
+held at its ends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Module
+     - Equation
+     - Parameters from
+   * - vga_stage_model
+     - vout + tau dvout/dt = L tanh(A vin / L), with
+       A = 10^((G(VCTRL) + k(VCTRL) vcm_in) / 20) and
+       tau = 1 / (2 pi fp(VCTRL)). The output common mode is
+       c0(VCTRL) + c1(VCTRL) vcm_in.
+     - AC, DC and common-mode runs of each stage variant (stage 1, inner,
+       stage 3 into the hpf, stage 6 into the detectors)
+   * - hpf_model
+     - vout = T(VCTRL) (vin - lowpass(vin)), with the low-pass at the
+       corner fc(VCTRL). T holds the loss into the next stage, whose input
+       capacitance follows its gain.
+     - The same AC runs of stage 3 and stage 6
+   * - vga_chain_model
+     - Six stages, hpf_model between stages 3 and 4
+     -
+   * - peak_det_model
+     - The hold h charges towards abs(vin) within a few nanoseconds.
+       Otherwise it falls at a fixed rate while VPK is above the
+       over-level, decays with tau_release while the gate is open, and
+       droops at a fixed rate while it is shut. The gate is open while
+       abs(vin) exceeded r h within the last t_gate. VPK follows P(h)
+       through a first-order lag tau_lag.
+     - Transient run of peak_det with its detector hpf: levels, a step up,
+       a step down, the carrier removed, and gate shares
+   * - error_amp_model
+     - C dVCTRL/dt = I(VPK - VREF) + I_out(VCTRL) + I_bias(VCTRL), where
+       I_out is the change of the output current with VCTRL (output
+       conductance and rails)
+     - DC runs of error_amp: current law at the hold point, output sweep,
+       loop capacitor
+   * - bias_gen_model
+     - I_bias(VCTRL), the current of the precharge floor and of the clamp
+       into VCTRL
+     - Operating points of the stage-1 run
+   * - ask_demod_model
+     - C dV/dt = I_pull(vin) - I_sink(code), DOUT = V > V_trip, and each
+       DOUT edge steps V by VDD C_kick / C, with V held between 0 and VDD
+     - DC runs of ask_demod at each code, trip point and capacitances
+   * - agc_model
+     - Chain, detector hpf, peak detector, bias_gen, error amplifier and
+       demodulator. The chain's laws are looked up again when VCTRL has
+       moved by 0.2 mV.
+     -
+
+The seeded input noise of the model benches (model/tb/input_noise.sv) is
+white up to half the step rate, with its density taken from .noise of the
+transistor chain at the VCTRL clamp, input-referred at 6 MHz.
+
+.. figure:: plots/gain_vctrl.png
+   :width: 80 %
+
+   Chain gain at 6 MHz against VCTRL, transistor chain (core extracted,
+   solid) and model (dashed), at the VCTRL points that no fit used (model
+   bench). The dotted line marks the bottom of the compared range. Run: to
+   be filled from the final CI run.
+
+7. Changes from the 1.8 V design
+================================
+
+The channel follows the architecture of the first reference, "A low power
+automatic gain control loop for a receiver" (Journal of Semiconductors,
+vol. 31, no. 9, 2010, section 3.1): six degenerated VGA stages with an HPF
+between two groups of three, a peak detector and an error amplifier into a
+loop capacitor, and a double-differential demodulator with a threshold set
+by C[2:0]. That design runs at 1.8 V in a 0.18 um process. Its stage loads
+a differential pair with the resistors R1 and R2, which also sense the
+common mode, sets the gain with a triode between the sources, and cancels
+IM3 with a second triode pair. The table compares the two designs. The
+reference's figures are from its section 4, and the channel's from the CI
+run of 45ca71c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - Item
+     - First reference
+     - This channel
+   * - Supply
+     - 1.8 V
+     - 1.08 to 1.32 V
+   * - Stage load
+     - Resistors R1 and R2
+     - PMOS current sources, rppd differential resistor, CMFB amplifier
+   * - Maximum stage gain set by
+     - The triode (gm much larger than Gs)
+     - The input pair (Gs at least 4 gm at the top of VCTRL)
+   * - Gain against control voltage
+     - Gain in dB logarithmic in Vctrl
+     - Gain in dB close to linear in VCTRL
+   * - Gain
+     - -20 to 60 dB
+     - 58.16 to 66.86 dB at the top, over the corners
+   * - Bandwidth
+     - 11 MHz
+     - 13.81 to 16.14 MHz at maximum gain
+   * - Current
+     - 730 uA for the IF stage
+     - 442.9 uA at tt
+   * - Smallest input
+     - 0.7 mVpp demodulated
+     - 2 mVpp received without error at every corner
+
+7.1 Load
+--------
+
+The reference's stage gain is Av = Gs Rd gm / (gm + Gs), where Rd is the
+load resistance (its section 3.1). A resistive load to VDD carries the
+stage's DC current, so its drop and the output swing must fit above the
+input pair and its tail. At 1.08 V the plan gives a PMOS load 0.25 V
+including half the swing and the input device with its tail about 0.6 V,
+which puts VCM between 0.6 and 0.8 V (AGC Channel Architecture, section
+4). A resistor that carries the current within that room cannot reach the
+tens of kilohms that the gain needs. The loads are therefore PMOS current
+sources that carry the DC current, with a pair of rppd resistors between
+the outputs that carries none. The resistors set the differential load,
+with Rd/2 near 20 kOhm in the plan's budget, and their midpoint senses the
+output common mode. A small CMFB amplifier compares that midpoint with VCM
+and drives the PMOS gates. The common-mode loop is a feedback loop of its
+own, and its phase margin is a row of section 5.
+
+7.2 Maximum gain
+----------------
+
+At 1.08 V the triode's overdrive at the top of VCTRL is only about 0.4 V,
+so a triode sized to set the gain would lose it at the slow hot corner.
+The triode is instead sized for a conductance Gs of at least 4 gm at the
+top of VCTRL, where the stage gain is at least 0.8 gm Rd. The maximum gain
+is then set by the input pair, and extra gain comes from gm rather than
+from Rd, which would lower the stage pole (AGC Channel Design Review, R3
+and R7).
+
+7.3 Tail bias
+-------------
+
+With a fixed tail current the stage lost 2 to 3 dB at ss_hot in the plan's
+estimate (AGC Channel Design Review, R3). The tails come from a
+constant-gm core referenced to rppd, so gm is set by an rppd resistor and
+gm Rd is a ratio of like resistors that holds over process and
+temperature. The core is self-biased and has a start-up circuit, whose
+start-up time is a row of section 5.
+
+7.4 Gate drive
+--------------
+
+In the reference the gain is linear in the triode's gate voltage (section
+3.1, its equation 4), and its measured gain in dB is logarithmic in Vctrl
+(section 4). With Gs proportional to the triode overdrive, the stage gain
+in dB is compressive, and its slope changes by about ten to one over the
+range (AGC Channel Architecture, section 2), so the loop time constant
+would change as much. bias_gen therefore drives the triode gates from a
+weak-inversion converter, so that the triode overdrive grows exponentially
+with VCTRL and the chain gain in dB is close to linear in it. When the
+drive was introduced its slope in the regulation range spanned about 130
+to 460 dB/V at tt, against 40 to 450 dB/V without it (AGC Channel Design
+Review, R2). The converter compares VCTRL with a tap of an rppd divider,
+so the law rests on the thermal voltage and ratios rather than on an
+absolute threshold, but it follows the supply (section 8.7). In the CI run
+of 45ca71c the loop time constant stays between 1.2 and 7.5 us over the
+inputs and corners (section 5).
+
+7.5 Noise cost of the PMOS loads
+--------------------------------
+
+The PMOS loads add noise that a resistive load would not. A .noise run of
+the chain at tt, with the core extracted and VCTRL at maximum gain, made
+for the review of the drawn channel (Design Review of the AGC Channel
+Plan, section 5, R42), gives the shares of the output noise power at 6 MHz
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Share of output noise power at 6 MHz
+   * - PMOS loads of stage 1
+     - 38 %
+   * - Input pair of stage 1
+     - 21.5 %
+   * - Load resistors of stage 1
+     - 15.9 %
+
+The input-referred noise is 15.8 nV/rtHz at 6 MHz at maximum gain in that
+run, and would be about 12.3 nV/rtHz without the PMOS loads' share. The
+plan's budget is 25 nV/rtHz with the 1 kOhm source included (AGC Channel
+Architecture, section 4). The figure matters at the smallest inputs and at
+idle (section 8.1).
+
+8. Special cases and known limits
+=================================
+
+8.1 Idle receiver in noise
+--------------------------
+
+ngspice devices are silent in a transient, so the transistor benches that
+judge the idle receiver (the quiet, detector and burst rows of section 5)
+run without noise. The model benches add the chain's own input-referred
+noise from .noise, 16.1 nV/rtHz at 6 MHz at the VCTRL clamp at tt. With
+that noise the idle model settles at VCTRL 0.90 V with VPK near 0.17 V,
+and DOUT is high for the whole idle at code 100 (design note 8.4, signoff
+sim at tt while the model was built). The loop thus regulates on its own
+noise. DOUT is high at every code with no input, so the threshold search
+finds no quiet code and ends at 111 with no_margin and no_quiet asserted.
+The logic bench prints this case and checks the search against a reference
+that watches DOUT in each window, but no row judges the chosen code. The
+cases that force DOUT high run without noise, so that only the forcing
+makes a code noisy. A search in noise thus chooses 111, which is why the
+pattern at code 111 is a row of section 5. Lowering the noise that reaches
+the detector and the demodulator at idle is the next piece of circuit
+work. The model and model_noise benches print the idle VCTRL and VPK and
+the time DOUT spends high at each code, and no row judges them.
+
+8.2 Burst after idle
+--------------------
+
+With no carrier VCTRL climbs to its clamp. The burst bench starts a burst
+from power-up, idles for 200 us, and judges the second burst only if VCTRL
+moved less than 10 mV in the last 10 us of the idle. VCTRL reaches its
+idle steady state only 150 to 200 us after a burst at ss_hot, because a
+last step of about 20 mV waits for the hold to discharge under the upward
+boost's threshold (design note 5.9). Acquisition from idle is at most 31.2
+us in the CI run of 45ca71c. CI runs no longer idle on transistors.
+
+8.3 Slow supply ramps
+---------------------
+
+`make ramps` runs the 2 mVpp channel on 10 us and 100 us supply ramps
+outside CI. On commit 611b0b7 (core extracted) it acquired in 7.3 and 5.6
+us at tt and in 15.5 and 10.2 us at ss_hot (AGC Channel Records, section
+2). The tt figures come from a rerun of the saved deck at reltol 8e-4,
+because the first run stopped with a timestep too small.
+
+8.4 Crossings
+-------------
+
+`make crossings` runs the short benches at ff_hot_low (ff, 1.08 V, 85 C,
+bcs passives), ss_cold_high (ss, 1.32 V, -40 C, wcs passives), ss_bcs (ss,
+1.08 V, 85 C, bcs passives) and ff_wcs (ff, 1.32 V, -40 C, wcs passives).
+On commit a6671fe, on nominal devices, every figure that the run judged
+met its limit, and maximum gain at ss_bcs kept the least margin, 56.03 dB
+against 54 dB (AGC Channel Records, section 1). The whole channel bench
+does not run at the crossings. It ran once at ff_hot_low, before the
+present peak detector, and regulated within a 1.25 dB window.
+
+8.5 Mismatch
+------------
+
+Code 000 is not quiet under mismatch. With no input, 5 of 24 samples at tt
+held DOUT high at code 000 on the schematic (design note 5.7), and none of
+30 samples at code 100 in the CI run of 45ca71c. The search starts at 000
+and moves past a noisy code.
+
+The carrier gate can open with no carrier in a sample whose offset exceeds
+its 0.25 uA margin. The hold then droops fast during zero bits, 40 mV/us
+in one of about 120 detector samples at ff_cold (design note 7.5, a
+detector run outside CI). The droop row of section 5 judges this over 20
+samples at ff_cold and ss_hot. It stands open in signoff/pending, because
+the gate's margin is not yet mended in the circuit.
+
+8.6 Input range
+---------------
+
+Inputs from 2 to 200 mVpp are simulated. Larger inputs are not, and their
+regulation is not shown.
+
+8.7 Supply sensitivity
+----------------------
+
+The gate-drive converter compares VCTRL with a tap at 0.65 VDD of an rppd
+divider (AGC Channel Design Review, R13), so the gain law follows the
+supply. With VCTRL held, 10 mV more VDD moves the chain gain by -0.7 to
+-2.8 dB over the four corners, from small decks at the four corners on the
+drawn channel (Design Review of the AGC Channel Plan, section 5, R28). The
+loop corrects a slow change of the supply, but ripple above the loop
+bandwidth becomes amplitude modulation of the IF. The plan refers the
+converter to VSS, as VCTRL is (AGC Channel Architecture, section 2), and
+the circuit does not do so yet.
+
+8.8 Review findings still open
+------------------------------
+
+The review of the drawn channel (R28 to R43) and of the revised plan (V1,
+V4 and V5) found cases that the circuit does not yet answer: the supply
+dependence of section 8.7, the idle noise of section 8.1, the cold tails,
+the attribution of the IM3 improvement to the cancelling pair, and the
+symmetry of the stages' track plans (AGC Channel Design Review, section
+3). They are the next circuit work, and the figures of this datasheet do
+not cover them.
