@@ -231,9 +231,11 @@ The table gives the ports and parameters.
      - No code was quiet. The code is 111.
    * - WAIT_CYCLES
      - parameter
-     - 400 clock cycles of waiting after start, meant to cover the climb of VCTRL to its idle level in noise. The logic bench
-       checks that VCTRL lies within 10 mV of its final value when the
-       first window opens.
+     - 400 clock cycles of waiting after start. At 1 MHz this is four
+       times the slowest climb of VCTRL to its idle level in noise that
+       the model shows, 96.2 us at ss_hot (section 6). The logic bench
+       checks that VCTRL lies within 10 mV of its level at the end of the
+       search when the first window opens.
    * - SETTLE_CYCLES
      - parameter
      - 8 cycles after each code change before its window opens.
@@ -354,289 +356,26 @@ The crossings of these ranges the other way round are recorded apart
 5. Results
 ==========
 
-The table gives the rows of the sign-off run. The figures in the first 28
-rows come from `signoff run signoff/agc_channel.toml` in the CI run of
-commit 45ca71c on a clean clone, as listed in the README. The last column
-names the netlist. "Core extracted" means that vga_input, vga_stage and
-hpf are their extracted layouts and the other cells are schematics. "Block
-schematics" means a bench of bias_gen, peak_det, error_amp or ask_demod in
-which no cell but the detector hpf is extracted. That run did not measure
-the last nine rows. Each row gives the worst figure, where it fell, and
-the range over the corners or samples.
+The table gives every row of `signoff run signoff/agc_channel.toml` in
+the CI run of commit a1127c1 on a clean clone (doc/results_table.rst,
+generated from the table that signoff writes). vga_input, vga_stage and
+hpf enter every bench as their extracted layouts, and bias_gen, peak_det,
+error_amp and ask_demod as schematics. signoff calls a row of this
+configuration met or missed on the schematic because the configuration
+also judges the model. The model rows come from the real-number model
+with parameters from block runs at the same corner, and the flow rows
+from the routed layout of thr_search. Each row gives the worst figure,
+where it fell, and the least and greatest over the corners or samples.
+The row of the droop over four zero bits is missed at ff_cold, and at
+ss_cold, which that run did not judge (section 8.9). The stretch row of
+bit errors at 1 mVpp on the model is missed (section 8.1).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 28 11 11 11 14 8 17
+.. include:: results_table.rst
 
-   * - Row
-     - Limit
-     - Worst
-     - At
-     - Range
-     - Status
-     - Netlist
-   * - Maximum gain at 6 MHz, whole chain
-     - at least 54 dB
-     - 58.16 dB
-     - ss_cold
-     - 58.16 to 66.86
-     - met
-     - core extracted
-   * - Upper -3 dB frequency at maximum gain
-     - at least 9 MHz
-     - 13.81 MHz
-     - ss_cold
-     - 13.81 to 16.14
-     - met
-     - core extracted
-   * - Spread of the settled output for 2, 20 and 200 mVpp
-     - at most 3 dB
-     - 0.170 dB
-     - ss_hot
-     - 0.056 to 0.170
-     - met
-     - core extracted
-   * - Supply ramp to output regulated within 1 dB
-     - at most 100 us
-     - 16.4 us
-     - ss_hot
-     - 12.7 to 16.4
-     - met
-     - core extracted
-   * - Settling within 1 dB after a 6 dB step
-     - at most 20 us
-     - 11.0 us
-     - ss_hot
-     - 4.36 to 11.0
-     - met
-     - core extracted
-   * - Envelope overshoot after a 6 dB step
-     - at most 1.5 dB
-     - 0.133 dB
-     - ff_cold
-     - 0.005 to 0.133
-     - met
-     - core extracted
-   * - Start-up of the constant-gm core
-     - at most 5 us
-     - 0.29 us
-     - ss_hot
-     - 0 to 0.29
-     - met
-     - block schematics
-   * - Phase margin of every stage's common-mode loop
-     - at least 45 deg
-     - 81.7 deg
-     - ss_cold
-     - 81.7 to 87.4
-     - met
-     - core extracted
-   * - Stage 3 output offset, 3 sigma of 50 samples
-     - within 150 mV
-     - 116.7 mV
-     - tt
-     - -106.6 to 116.7
-     - met
-     - core extracted
-   * - Bits of the 32-bit pattern at 2 mVpp, typical
-     - 32
-     - 32
-     - tt
-     - 32
-     - met
-     - core extracted
-   * - Bits of the 32-bit pattern at 2 mVpp, every corner
-     - 32
-     - 32
-     - every corner
-     - 32
-     - met
-     - core extracted
-   * - Supply current while receiving
-     - at most 1000 uA
-     - 442.9 uA
-     - tt
-     - 442.9
-     - met
-     - core extracted
-   * - Two-tone IM3, gain held (stretch)
-     - at most -40 dBc
-     - -44.0 dBc
-     - tt
-     - -59.3 to -44.0 over the legs
-     - met
-     - core extracted
-   * - Burst into an idle receiver, 2 or 200 mVpp
-     - at most 40 us
-     - 31.2 us
-     - ss_cold, 200 mVpp
-     - 6.27 to 31.2
-     - met
-     - core extracted
-   * - Step down at threshold code 111
-     - at most 20 us
-     - 11.0 us
-     - ss_hot
-     - 4.36 to 11.0
-     - met
-     - core extracted
-   * - Worst acquisition to the start of the pattern
-     - at least 0 us
-     - 71.6 us
-     - ss_hot
-     - 71.6 to 75.3
-     - met
-     - core extracted
-   * - Span of the settled VCTRL, 2 to 200 mVpp
-     - at least 50 mV
-     - 130.4 mV
-     - ss_cold
-     - 130.4 to 160.4
-     - met
-     - core extracted
-   * - Short two-leg loop run, VCTRL span (tt only)
-     - at least 50 mV
-     - 160.4 mV
-     - tt
-     - 160.4
-     - met
-     - core extracted
-   * - Drift of VCTRL in the last 10 us of idle
-     - at most 10 mV
-     - 0.068 mV
-     - ss_hot
-     - 0.002 to 0.068
-     - met
-     - core extracted
-   * - DOUT high with no input at code 100, 30 samples
-     - 0 ns
-     - 0 ns
-     - tt
-     - 0
-     - met
-     - block schematics
-   * - Pattern at 2 mVpp under mismatch, 3 samples
-     - 32
-     - 32
-     - tt
-     - 32
-     - met
-     - core extracted
-   * - Precharge released after a 10 us ramp
-     - at most 8 us
-     - 1.85 us
-     - ss_cold
-     - 0.99 to 1.85
-     - met
-     - block schematics
-   * - Precharge released after a 100 us ramp
-     - at most 8 us
-     - 0 us
-     - every corner
-     - 0
-     - met
-     - block schematics
-   * - VCTRL at the precharge release, 10 us ramp
-     - at least 300 mV
-     - 398.2 mV
-     - ss_hot
-     - 398.2 to 671.0
-     - met
-     - block schematics
-   * - Detector floor against VREF, 50 samples at ss_hot
-     - at least 170 mV
-     - 172.6 mV
-     - ss_hot sample 19
-     - 172.6 to 195.1
-     - met
-     - block schematics
-   * - Upward boost engaged with no carrier, 50 samples
-     - 1
-     - 1
-     - ss_hot
-     - 1
-     - met
-     - block schematics
-   * - Carrier gate open after a 6 dB step down, 20 samples
-     - 1
-     - 1
-     - ss_hot, ff_cold
-     - 1
-     - met
-     - block schematics
-   * - Upward boost engaged by a 6 dB step down, 20 samples
-     - 0
-     - 0
-     - ss_cold, ff_cold
-     - 0
-     - met
-     - block schematics
-   * - Droop of VPK over four zero bits, carrier gate shut, 20 samples
-     - at most 4 mV/us
-     - to be filled from the final CI run
-     - to be filled from the final CI run
-     - to be filled from the final CI run
-     - to be filled from the final CI run
-     - block schematics
-   * - Model gain at 6 MHz against the transistor chain, worst over the
-       control range
-     - at most 1.5 dB
-     - to be filled from the final CI run
-     - to be filled from the final CI run
-     - to be filled from the final CI run
-     - to be filled from the final CI run
-     - model against core extracted
-   * - Bits of the 32-bit pattern at 2 mVpp with threshold code 111
-     - 32
-     - to be filled from the final CI run
-     - tt
-     - to be filled from the final CI run
-     - to be filled from the final CI run
-     - core extracted
-   * - Bit errors at 1 mVpp on the model with noise from .noise (stretch)
-     - 0
-     - to be filled from the final CI run
-     - tt
-     - to be filled from the final CI run
-     - to be filled from the final CI run
-     - model
-   * - Failures of the threshold search's self-checking bench
-     - 0
-     - to be filled from the final CI run
-     - model at tt
-     - to be filled from the final CI run
-     - to be filled from the final CI run
-     - RTL around the model
-   * - Outputs of the threshold search unknown after reset
-     - 0
-     - to be filled from the final CI run
-     - Icarus
-     - to be filled from the final CI run
-     - to be filled from the final CI run
-     - RTL
-   * - Routing and DRC violations of the threshold search
-     - 0
-     - to be filled from the final CI run
-     - routed layout
-     - to be filled from the final CI run
-     - to be filled from the final CI run
-     - routed layout
-   * - Worst setup slack of the threshold search, 5 % derate
-     - at least 0 ns
-     - to be filled from the final CI run
-     - slow, 1.08 V, 125 C
-     - to be filled from the final CI run
-     - to be filled from the final CI run
-     - routed layout
-   * - Worst hold slack of the threshold search, 5 % derate
-     - at least 0 ns
-     - to be filled from the final CI run
-     - fast, 1.32 V, -40 C
-     - to be filled from the final CI run
-     - to be filled from the final CI run
-     - routed layout
+That run ended SIGNOFF OPEN, with the droop row as its one failing item
+and standing in signoff/pending.
 
-The channel bench of the same CI run (commit 45ca71c, core extracted) also
+The channel bench of the same CI run (core extracted) also
 gives the loop time constant after each 6 dB step, the time for the error
 in dB to fall to 1/e. The table lists it in microseconds for the first and
 the second step (up then down at 2 and 20 mVpp, down then up at 200 mVpp),
@@ -688,16 +427,14 @@ channel with the core extracted.
 
    Settled output against input (channel bench, mean envelope over the
    5 us before the first step, filled markers) and the same on the model
-   (model bench, 55 to 60 us, open markers). Run: to be filled from the
-   final CI run.
+   (model bench, 55 to 60 us, open markers). CI run of a1127c1.
 
 .. figure:: plots/steps.png
    :width: 80 %
 
    Envelope after each 6 dB step at tt, in dB against the level before
    that step, with the 1 dB band. Each trace is cut at the neighbouring
-   event. Channel bench, core extracted. Run: to be filled from the final
-   CI run.
+   event. Channel bench, core extracted. CI run of a1127c1.
 
 .. figure:: plots/pattern.png
    :width: 80 %
@@ -705,15 +442,14 @@ channel with the core extracted.
    Preamble and 32-bit pattern at 2 mVpp, code 100, at tt (pattern bench,
    core extracted). The bench runs only mismatch samples, so the plot shows
    the first one. The dotted line marks the start of the pattern, and the
-   grey trace the keying of the input. Run: to be filled from the final CI
-   run.
+   grey trace the keying of the input. CI run of a1127c1.
 
 .. figure:: plots/im3.png
    :width: 80 %
 
    Two-tone IM3 at 5.9 and 6.1 MHz at tt, with the gain held and with the
    loop closed, against the stretch limit (im3 bench, core extracted).
-   Run: to be filled from the final CI run.
+   CI run of a1127c1.
 
 6. Real-number model
 ====================
@@ -726,17 +462,55 @@ from block runs of the transistor cells at the same corner, so the model
 follows the corner and the extracted core. The model bench compares the
 model's chain gain at 6 MHz with the transistor chain at the midpoints of
 the VCTRL grid of the block runs, which no fit uses. That grid runs from
-0.1 V in steps of 25 mV to 50 mV under VDD. The control range of the
+0.25 V in steps of 25 mV to 50 mV under VDD. The control range of the
 comparison is the set of points at which the transistor chain has at least
 -5 dB of gain, the bottom of the budgeted range.
 
-The loop on the model follows the transistors closely at tt. While the
-model was built (signoff sim at tt, core extracted), it regulated at 332
-to 335 mVpp with VCTRL at 722, 667 and 562 mV for 2, 20 and 200 mVpp,
-against 721, 668 and 561 mV on transistors (design note 8.2). Its loop
-time constants after the 6 dB steps were 2.2 and 3.2 us at 2 mVpp, 2.7 and
-3.8 us at 20 mVpp, and 6.4 and 5.7 us at 200 mVpp, against the transistor
-figures of section 5 (design note 8.3).
+The table compares the model with the transistors in the CI run of
+a1127c1. The model's level and VCTRL are read over the 5 us before the
+first step of its own legs (model bench), and the transistor figures
+come from the channel bench of the same run. The gain error is the
+model_gain row, the worst over the control range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain error (dB)
+     - Model output (mVpp)
+     - Channel output (mVpp)
+     - Model VCTRL at 2 / 20 / 200 mVpp (mV)
+     - Idle climb (us)
+   * - tt
+     - 0.51
+     - 335 to 341
+     - 330 to 336
+     - 722 / 668 / 564
+     - 61.5
+   * - ss_hot
+     - 0.57
+     - 410 to 417
+     - 405 to 413
+     - 647 / 578 / 497
+     - 96.2
+   * - ss_cold
+     - 0.47
+     - 388 to 391
+     - 382 to 384
+     - 695 / 640 / 570
+     - 70.2
+   * - ff_cold
+     - 0.62
+     - 282 to 286
+     - 278 to 280
+     - 814 / 760 / 664
+     - 32.1
+
+At tt the channel bench settles its VCTRL at 721, 668 and 561 mV. The
+model settles every 6 dB step within 11.3 us over the four corners. The
+idle climb is the time for VCTRL to come within 10 mV of its idle level,
+with the chain's noise from .noise at the model's input, after a 200 mVpp
+carrier stops. It sizes the threshold search's wait (section 2.5).
 
 6.1 Running the model
 ---------------------
@@ -849,8 +623,7 @@ transistor chain at the VCTRL clamp, input-referred at 6 MHz.
 
    Chain gain at 6 MHz against VCTRL, transistor chain (core extracted,
    solid) and model (dashed), at the VCTRL points that no fit used (model
-   bench). The dotted line marks the bottom of the compared range. Run: to
-   be filled from the final CI run.
+   bench). The dotted line marks the bottom of the compared range. CI run of a1127c1.
 
 7. Changes from the 1.8 V design
 ================================
@@ -865,7 +638,7 @@ a differential pair with the resistors R1 and R2, which also sense the
 common mode, sets the gain with a triode between the sources, and cancels
 IM3 with a second triode pair. The table compares the two designs. The
 reference's figures are from its section 4, and the channel's from the CI
-run of 45ca71c.
+run of a1127c1.
 
 .. list-table::
    :header-rows: 1
@@ -954,7 +727,7 @@ to 460 dB/V at tt, against 40 to 450 dB/V without it (AGC Channel Design
 Review, R2). The converter compares VCTRL with a tap of an rppd divider,
 so the law rests on the thermal voltage and ratios rather than on an
 absolute threshold, but it follows the supply (section 8.7). In the CI run
-of 45ca71c the loop time constant stays between 1.2 and 7.5 us over the
+of a1127c1 the loop time constant stays between 1.2 and 7.5 us over the
 inputs and corners (section 5).
 
 7.5 Noise cost of the PMOS loads
@@ -993,20 +766,40 @@ idle (section 8.1).
 ngspice devices are silent in a transient, so the transistor benches that
 judge the idle receiver (the quiet, detector and burst rows of section 5)
 run without noise. The model benches add the chain's own input-referred
-noise from .noise, 16.1 nV/rtHz at 6 MHz at the VCTRL clamp at tt. With
-that noise the idle model settles at VCTRL 0.90 V with VPK near 0.17 V,
-and DOUT is high for the whole idle at code 100 (design note 8.4, signoff
-sim at tt while the model was built). The loop thus regulates on its own
-noise. DOUT is high at every code with no input, so the threshold search
-finds no quiet code and ends at 111 with no_margin and no_quiet asserted.
-The logic bench prints this case and checks the search against a reference
-that watches DOUT in each window, but no row judges the chosen code. The
-cases that force DOUT high run without noise, so that only the forcing
-makes a code noisy. A search in noise thus chooses 111, which is why the
-pattern at code 111 is a row of section 5. Lowering the noise that reaches
-the detector and the demodulator at idle is the next piece of circuit
-work. The model and model_noise benches print the idle VCTRL and VPK and
-the time DOUT spends high at each code, and no row judges them.
+noise from .noise as seeded white noise, 16.1 nV/rtHz at 6 MHz at the
+VCTRL clamp at tt (19.8 at ss_hot, 16.6 at ss_cold and 12.8 nV/rtHz at
+ff_cold). With that noise the idle model settles at VCTRL 824 mV with VPK
+at 185 mV at tt, near the regulated VPK, so the loop regulates on its own
+noise. The table gives the time DOUT spends high in the last 200 us of a
+300 us idle at each code (model_noise bench, tt, CI run of a1127c1). These
+figures are estimates from the model and no row judges them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - 000 to 011
+     - 100
+     - 101
+     - 110
+     - 111
+   * - DOUT high (us of 200)
+     - 200
+     - 199.9
+     - 195.6
+     - 154.8
+     - 66.9
+
+No code is quiet, so the threshold search on the model ends at 111 with
+no_margin and no_quiet asserted. The logic bench checks the search
+against its own reference, which watches DOUT in each window, and the
+chosen code 111 then receives the 2 mVpp pattern on the model. The cases
+that force DOUT high run without noise, so that only the forcing makes a
+code noisy. Because a search in noise chooses 111, the pattern at code
+111 is a row of section 5. With the same noise the model makes 61 errors
+in 1000 bits at 1 mVpp, so the stretch row of the specification's
+sensitivity on the model is missed. Lowering the noise that reaches the
+detector and the demodulator at idle is the next piece of circuit work.
 
 8.2 Burst after idle
 --------------------
@@ -1017,7 +810,7 @@ moved less than 10 mV in the last 10 us of the idle. VCTRL reaches its
 idle steady state only 150 to 200 us after a burst at ss_hot, because a
 last step of about 20 mV waits for the hold to discharge under the upward
 boost's threshold (design note 5.9). Acquisition from idle is at most 31.2
-us in the CI run of 45ca71c. CI runs no longer idle on transistors.
+us in the CI run of a1127c1. CI runs no longer idle on transistors.
 
 8.3 Slow supply ramps
 ---------------------
@@ -1045,7 +838,7 @@ present peak detector, and regulated within a 1.25 dB window.
 
 Code 000 is not quiet under mismatch. With no input, 5 of 24 samples at tt
 held DOUT high at code 000 on the schematic (design note 5.7), and none of
-30 samples at code 100 in the CI run of 45ca71c. The search starts at 000
+30 samples at code 100 in the CI run of a1127c1. The search starts at 000
 and moves past a noisy code.
 
 The carrier gate can open with no carrier in a sample whose offset exceeds
@@ -1084,3 +877,18 @@ the attribution of the IM3 improvement to the cancelling pair, and the
 symmetry of the stages' track plans (AGC Channel Design Review, section
 3). They are the next circuit work, and the figures of this datasheet do
 not cover them.
+
+8.9 Carrier gate in zero bits in the cold
+-----------------------------------------
+
+The detector bench judges the droop of VPK over four zero bits, at most
+4 mV/us over 20 mismatch samples. In the CI run of a1127c1 samples 6, 7,
+10 and 16 at ff_cold droop at 32 to 36 mV/us, because their carrier gate
+stays open with no carrier. That run judged the row at ff_cold and ss_hot
+only. The deck also runs at ss_cold for another row, and there samples 6,
+7 and 16 droop at 40 to 41 mV/us. The other samples at the three corners
+droop at 0.9 to 3.6 mV/us (design note 8.7), and the row now covers
+ss_cold too. The held peak then falls during the zeros of the data. The
+pattern rows are met on nominal devices at every corner and in three
+mismatch samples at tt, which do not include such a gate. No circuit
+change has been tried yet, and the row stands in signoff/pending.

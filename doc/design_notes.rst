@@ -843,14 +843,15 @@ engaged. The floor with no carrier (0.6 mV at tt) now closes the table.
 
 With the chain's input-referred noise at the clamp from .noise (16.1
 nV/rtHz at 6 MHz at tt) as seeded white noise at the model's input, the
-idle model settles at VCTRL 0.90 V with VPK near 0.17 V, and DOUT is
-high for the whole idle at code 100. The loop regulates on its own noise,
-as the design review found for the circuit (R29, V1 and V2), so the
-threshold search on the model finds no quiet code and returns 111 with
-both flags. The figures are printed by the model and model_noise benches
-and judged by no row. The logic bench therefore runs the cases that
-force DOUT on the model without noise, where only the forcing makes a
-code noisy.
+idle model settles at VCTRL 824 mV with VPK at 185 mV, and DOUT is high
+for the whole idle at codes 000 to 100 and for 67 of 200 us at 111
+(model_noise bench, CI run of a1127c1). The loop regulates on its own
+noise, as the design review found for the circuit (R29, V1 and V2), so
+the threshold search on the model finds no quiet code and returns 111
+with both flags. The figures are printed by the model and model_noise
+benches and judged by no row. The logic bench therefore runs the cases
+that force DOUT on the model without noise, where only the forcing makes
+a code noisy.
 
 8.5 Icarus traps
 ----------------
@@ -869,3 +870,22 @@ The logic bench's own reference first opened a window SETTLE_CYCLES after
 the request, while the search waits WAIT_CYCLES first, so the climbing
 case failed on a VCTRL read 400 us too early. The reference now waits
 the search's own count before its first window.
+
+8.7 Carrier gate open in zero bits in the cold
+----------------------------------------------
+
+The detector deck has always printed the droop of VPK over four zero
+bits, and no row judged it. With a row at 4 mV/us, samples 6, 7, 10 and
+16 of 20 at ff_cold droop at 32 to 36 mV/us (signoff sim of the detector
+bench on commit 5bfd2ce, and the CI run of a1127c1). The same CI run
+runs the deck at ss_cold too, for another row, and there samples 6, 7
+and 16 droop at 40 to 41 mV/us. Every other sample at the three corners
+droops at 0.9 to 3.6 mV/us. The row now covers ss_cold as well. In those
+samples the carrier gate stays open with no carrier, the failure of note
+7.5, which an earlier run outside CI had found in one of about 120
+samples at ff_cold. The gate compares a copy of the rectified current
+with a hold-referenced current plus a 0.25 uA margin. The offset of the
+small copying devices exceeding that margin is the likely cause, which
+no run has yet shown device by device. A larger margin trades against
+the gate opening after a 6 dB step down at ff_cold (detector_gate). No
+circuit change was tried, and the row stands in signoff/pending.
