@@ -53,11 +53,12 @@ group took 3129 s and the four planted faults 688 s, all four caught
 (a shorted load resistor, VPK held low, stage 5's triode gates swapped in
 vga_chain, which the model's gain error catches, and a search that
 samples DOUT with its clock). vga_input, vga_stage and hpf each ended
-SIGNOFF PASS in their own configurations, with the planted layout faults
-caught. The commits after a1127c1 change the documents, the text of the
-pending list and the corners of the droop row (ss_cold added, whose
-samples that run simulated for another row but did not judge), and add
-doc/results_table.py with its tests. They were not run through CI.
+SIGNOFF PASS in their own configurations, and the planted layout faults
+of vga_stage and hpf were caught. The commits after a1127c1 change the
+documents, the text of the pending list and the corners of the droop row
+(ss_cold added, whose samples that run simulated for another row but did
+not judge), and add doc/results_table.py with its tests. They were not
+run through CI.
 
 The table below gives, for each bench of that run, the number of ngspice
 or model runs and their wall time, read from the file times of the run
