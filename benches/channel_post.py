@@ -24,16 +24,21 @@ def missing(name, error):
     print(f"no figure {name}: {error}", file=sys.stderr)
 
 
-def received(time, dout, vdd):
-    """Latency from the last preamble bits, and the pattern bits received."""
+def received(time, dout, vdd, pattern=s.PATTERN, samples=9, edge_s=s.EDGE_S):
+    """Latency from the last preamble bits, and the pattern bits received.
+
+    The pattern follows the preamble, as in the stimulus; samples is the
+    number of instants a bit is decided from across its middle half, and
+    edge_s the length of the input's keying edges.
+    """
     last = range(len(s.PREAMBLE) - 4, len(s.PREAMBLE))
-    edges = [s.PREAMBLE_S + k * s.BIT_S + s.EDGE_S / 2 for k in last]
+    edges = [s.PREAMBLE_S + k * s.BIT_S + edge_s / 2 for k in last]
     rising = s.PREAMBLE[last[0]] > s.PREAMBLE[last[0] - 1]
     latency = m.bit_latency(time, dout, vdd / 2, edges, first_rising=rising)
 
     # sampled across the middle half of each bit
-    decided = m.decide_bits(time, dout, vdd / 2, s.PATTERN_S, s.BIT_S, len(s.PATTERN), latency)
-    return latency, m.count_correct(decided, s.PATTERN)
+    decided = m.decide_bits(time, dout, vdd / 2, s.PATTERN_S, s.BIT_S, len(pattern), latency, samples)
+    return latency, m.count_correct(decided, pattern)
 
 
 def read_leg(run, leg):

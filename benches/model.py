@@ -243,11 +243,9 @@ def parameters(workdir, vdd):
     """Write every parameter file under workdir/params; return the figures."""
     params = os.path.join(workdir, "params")
     os.makedirs(params, exist_ok=True)
-    laws, points = stage_parameters(workdir, params)
-    figures = {"cload_pf": 0.0}
+    _, points = stage_parameters(workdir, params)
     loop = error_parameters(workdir, params, points, vdd)
-    figures["cload_pf"] = loop["cload_f"] * 1e12
-    figures["vctrl_start_mv"] = loop["vctrl_start"] * 1e3
+    figures = {"cload_pf": loop["cload_f"] * 1e12, "vctrl_start_mv": loop["vctrl_start"] * 1e3}
     transmission = float(np.loadtxt(os.path.join(params, "hpf_detector.txt"), skiprows=1)[-1, 1])
     figures.update(peak_parameters(workdir, params, transmission))
     demod = demod_parameters(workdir, params, vdd)

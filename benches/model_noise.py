@@ -10,9 +10,9 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import channel_post  # noqa: E402
 import model  # noqa: E402
 import stimulus  # noqa: E402
-from measure import agcmeas as m  # noqa: E402
 from measure import modelfit as fit  # noqa: E402
 
 AMPLITUDE   = 0.5e-3
@@ -21,6 +21,9 @@ LONGEST_RUN = 4
 PATTERN_SEED = 5
 NOISE_SEED  = 13
 RECORD_S    = 10e-9
+# every recorded instant across the middle half of a bit; the model keys
+# its carrier with no edge time
+SAMPLES     = int(0.5 * stimulus.BIT_S / RECORD_S) + 1
 IDLE_END    = 300e-6
 IDLE_SPAN   = 200e-6
 
@@ -35,19 +38,6 @@ def pattern(count, longest, seed):
             bit = 1 - bit
         bits.append(bit)
     return bits
-
-
-def received(rows, bits, vdd):
-    """Bits decided from the model's DOUT, latency from the last preamble bits."""
-    t, dout = rows[:, 0], rows[:, 4] * vdd
-    preamble = stimulus.PREAMBLE
-    last = range(len(preamble) - 4, len(preamble))
-    edges = [stimulus.PREAMBLE_S + k * stimulus.BIT_S for k in last]
-    latency = m.bit_latency(t, dout, vdd / 2, edges, first_rising=preamble[last[0]] > preamble[last[0] - 1])
-    start = stimulus.PREAMBLE_S + len(preamble) * stimulus.BIT_S
-    samples = int(0.5 * stimulus.BIT_S / RECORD_S) + 1
-    decided = m.decide_bits(t, dout, vdd / 2, start, stimulus.BIT_S, len(bits), latency, samples)
-    return m.count_correct(decided, bits)
 
 
 def main():
@@ -77,7 +67,8 @@ def main():
         model.finished(workdir, job, f"noise_{'pattern' if name == 'pattern' else f'idle_{name}'}.log")
 
     rows = np.loadtxt(os.path.join(workdir, "noise_pattern.txt"), skiprows=1)
-    errors = len(bits) - received(rows, bits, vdd)
+    _, correct = channel_post.received(rows[:, 0], rows[:, 4] * vdd, vdd, bits, SAMPLES, 0.0)
+    errors = len(bits) - correct
     for code in range(8):
         idle = np.loadtxt(os.path.join(workdir, f"noise_idle_{code}.txt"), skiprows=1)
         begin = IDLE_END - IDLE_SPAN

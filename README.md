@@ -57,7 +57,10 @@ SIGNOFF PASS in their own configurations, and the planted layout faults
 of vga_stage and hpf were caught. The commits after a1127c1 change the
 documents, the text of the pending list and the corners of the droop row
 (ss_cold added, whose samples that run simulated for another row but did
-not judge), and add doc/results_table.py with its tests. They were not
+not judge), and add doc/results_table.py with its tests. They also let
+the model and logic benches decide bits with the channel bench's own
+function instead of a copy of it; fed the waveforms of that CI run, it
+gives the same 61 errors in 1000 bits and 32 of 32 bits. They were not
 run through CI.
 
 The table below gives, for each bench of that run, the number of ngspice
