@@ -70,22 +70,30 @@ def tightened(text):
 
 
 def start(workdir, name, text):
+    """Start ngspice on a deck. Its standard output goes to name.log and its
+    standard error to name.err: ngspice writes its output in blocks and its
+    warnings at once, so one file for both can split an echoed line."""
     deck = os.path.join(workdir, f"{name}.sp")
     with open(deck, "w") as handle:
         handle.write(text)
     log = open(os.path.join(workdir, f"{name}.log"), "w")
+    err = open(os.path.join(workdir, f"{name}.err"), "w")
     return subprocess.Popen(["ngspice", "-b", deck], cwd=workdir,
-                            stdout=log, stderr=subprocess.STDOUT), log
+                            stdout=log, stderr=err), (log, err)
 
 
 def finish(workdir, jobs):
-    """Wait for {name: (job, log)}; return {name: (status, log text)}."""
+    """Wait for {name: (job, files)}; return {name: (status, text)}, the text
+    being the standard output followed by the standard error."""
     result = {}
-    for name, (job, log) in jobs.items():
+    for name, (job, files) in jobs.items():
         status = job.wait()
-        log.close()
-        with open(os.path.join(workdir, f"{name}.log")) as handle:
-            result[name] = (status, handle.read())
+        texts = []
+        for handle, suffix in zip(files, (".log", ".err")):
+            handle.close()
+            with open(os.path.join(workdir, name + suffix)) as reread:
+                texts.append(reread.read())
+        result[name] = (status, texts[0] + texts[1])
     return result
 
 
@@ -95,7 +103,8 @@ def run(decks):
     Every run must end with status 0, without an ngspice error line and
     without a transient that stopped early, or the bench stops with a
     non-zero exit. A run that stopped on its time step is run once more at
-    the tighter tolerance, and its first log is kept as name.stopped.log.
+    the tighter tolerance; its first output is kept as name.stopped.log and
+    name.stopped.err.
     """
     workdir = os.environ["SIGNOFF_DIR"]
     spiceinit(workdir)
@@ -103,8 +112,9 @@ def run(decks):
     rerun = {}
     for name, (status, text) in done.items():
         if stopped(text) and tightened(decks[name]) is not None:
-            os.replace(os.path.join(workdir, f"{name}.log"),
-                       os.path.join(workdir, f"{name}.stopped.log"))
+            for suffix in ("log", "err"):
+                os.replace(os.path.join(workdir, f"{name}.{suffix}"),
+                           os.path.join(workdir, f"{name}.stopped.{suffix}"))
             print(f"{name}: transient stopped on a timestep too small; run again at {RELTOL_RERUN}")
             rerun[name] = start(workdir, name, tightened(decks[name]))
     done.update(finish(workdir, rerun))

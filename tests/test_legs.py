@@ -56,3 +56,16 @@ def test_no_rerun_without_one_tolerance_line():
     assert legs.tightened(DECK.replace("reltol=1e-3", "reltol=1e-4")) is None
     assert legs.tightened(DECK.replace(".control", ".option reltol=1e-3\n.control")) is None
     assert legs.tightened("") is None
+
+
+def test_warnings_stay_out_of_echoed_lines(tmp_path, monkeypatch):
+    # node x floats, so every operating point warns on standard error while
+    # the echoes go to standard output; no echoed line may come back split
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    log = legs.run({"warn": text("ngspice_warning_deck.sp")})["warn"]
+    rows = [line.split() for line in log.splitlines() if line.startswith("row ")]
+    assert [int(words[1]) for words in rows] == list(range(200))
+    assert all(len(words) == 3 for words in rows)
+    assert "singular matrix" in log
+    with open(tmp_path / "warn.log") as handle:
+        assert "singular matrix" not in handle.read()
