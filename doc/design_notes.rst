@@ -348,6 +348,19 @@ the hold once the carrier has been absent for several bits, or a stiffer
 clamp, would shorten the idle that the burst bench needs; neither is
 built.
 
+5.10 Echoed line split by a warning
+----------------------------------
+
+A planted-fault run of the model bench stopped at ss_cold with common-mode
+lines that did not share their VCTRL points, while the same bench had
+passed in the sign-off run beside it. The command benches sent ngspice's
+standard output and standard error to one log. The output is written in
+blocks and the singular-matrix warnings of the detector filter at once,
+so a warning could land inside an echoed line, and where the block
+boundaries fall moves with the length of the run folder's path. Standard
+error now goes to a file of its own beside the log, and the bench reads
+both for failures (tests/test_legs.py).
+
 6. Layout
 =========
 
@@ -889,3 +902,73 @@ small copying devices exceeding that margin is the likely cause, which
 no run has yet shown device by device. A larger margin trades against
 the gate opening after a 6 dB step down at ff_cold (detector_gate). No
 circuit change was tried, and the row stands in signoff/pending.
+
+9. Idle noise and supply
+========================
+
+The notes below come from signoff sim runs at tt on commit 3340add's
+circuit (vga_input, vga_stage and hpf extracted, the other cells
+schematics), while the idle noise and ripple benches were built.
+
+9.1 Idle receiver on its own noise
+----------------------------------
+
+The idle_noise bench holds VCTRL at the loop's idle point with no carrier
+(932.8 mV at tt, where the chain gain at 6 MHz is 63.0 dB) and drives the
+chain with noise shaped as its input-referred spectrum from .noise (16.1
+nV/rtHz at 6 MHz). The chain output carries 101 mVrms from 100 kHz to
+100 MHz by .noise and 0.32 dB more in the transients, and the detector
+input 95.4 mVrms against a code-100 trip of 40.2 mV, 0.42 sigma. DOUT is
+high for all 5 us of every one of the ten seeds, and VPK rises to 198 mV,
+above VREF. These are estimates from .noise, because devices are silent
+in a transient.
+
+The levers were first compared by .noise at the detector input alone
+(scratch decks at tt beside the bench, not in CI):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Detector branch
+     - VCTRL (V)
+     - Gain to the detector at 6 MHz (dB)
+     - Noise at the detector (mVrms)
+     - Trip over sigma
+   * - as built
+     - 0.933
+     - 62.5
+     - 95.4
+     - 0.42
+   * - as built
+     - 0.767
+     - 54.5
+     - 51.1
+     - 0.79
+   * - 1 pF across DETP and DETN
+     - 0.933
+     - 55.7
+     - 37.7
+     - 1.07
+   * - 2 pF across DETP and DETN
+     - 0.767
+     - 43.5
+     - 12.5
+     - 3.22
+
+The noise at the detector has an equivalent bandwidth of about 36 MHz,
+twice the 16.6 MHz that the plan assumed, because the later stages' noise
+is shaped by fewer poles. An idle gain limited to 54 to 56 dB alone
+leaves about 0.8 sigma, and a single pole in the detector branch gains
+about 4 dB at equal gain to the detector. With the chain at 54 dB, about
+4 sigma needs a noise bandwidth near 1.5 MHz at the detector, which takes
+a band-pass of Q near 4 at 6 MHz rather than RC poles. No lever is yet in
+the circuit, and the idle rows stand in signoff/pending.
+
+9.2 Envelope ripple from the supply
+-----------------------------------
+
+With 10 mVpp on VDD and the converter still referred to 0.65 VDD, the
+2 mVpp pattern is received 32 of 32 at tt, while the envelope of the
+regulated output carries 73.2 mVpp (22 %) of ripple at 100 kHz and
+57.5 mVpp (17 %) at 1 MHz (make ripple at tt, before the converter was
+changed).
