@@ -14,8 +14,11 @@ import stimulus  # noqa: E402
 # leg: threshold code pins C0 C1 C2; code 100 on a and b, 111 on c
 CODES = {"a": "0 0 vdd", "b": "0 0 vdd", "c": "vdd vdd vdd"}
 
-# supply current while leg a receives the pattern, and the others settled
-IDD_WINDOWS = {"a": (90e-6, 120e-6), "b": (50e-6, 80e-6), "c": (50e-6, 80e-6)}
+# supply current while leg a receives the pattern, and over the last 25 us
+# of the others, settled again at their first input
+IDD_WINDOWS = {"a": (stimulus.PATTERN_S, stimulus.PATTERN_END_S),
+               "b": (stimulus.steps("b")[2] - 25e-6, stimulus.steps("b")[2]),
+               "c": (stimulus.steps("c")[2] - 25e-6, stimulus.steps("c")[2])}
 
 DECK = """Channel leg {leg}: power-up, steps{pattern}
 {includes}

@@ -8,12 +8,14 @@
 .param rsrc = 1k
 .param cout = 50f
 
-.subckt channel_leg vdd amp dif dout vctrl c0 c1 c2
-Ibias  vdd ibias PWL(0 0 1u 10u)
+* powered=1 holds the references at their values from the start, for a leg
+* that starts from the operating point on a steady supply
+.subckt channel_leg vdd amp dif dout vctrl c0 c1 c2 powered=0
+Ibias  vdd ibias PWL(0 {powered * 10e-6} 1u 10u)
 * pin and source capacitance of the reference; with a bare current source
 * gear stops at ff_cold with a timestep too small at this node
 Cibias ibias 0 1p
-Vref   vref_src 0 PWL(0 0 1u {vref})
+Vref   vref_src 0 PWL(0 {powered * vref} 1u {vref})
 Rref   vref_src vref 10k
 * the reference pin is decoupled on the board; bare, gear stops at the cold
 * corners with a timestep too small at this node during power-up

@@ -24,21 +24,32 @@ def missing(name, error):
     print(f"no figure {name}: {error}", file=sys.stderr)
 
 
-def received(time, dout, vdd, pattern=s.PATTERN, samples=9, edge_s=s.EDGE_S):
+def received(time, dout, vdd, pattern=s.PATTERN, edge_s=s.EDGE_S):
     """Latency from the last preamble bits, and the pattern bits received.
 
-    The pattern follows the preamble, as in the stimulus; samples is the
-    number of instants a bit is decided from across its middle half, and
-    edge_s the length of the input's keying edges.
+    The pattern follows the preamble, as in the stimulus, and edge_s is the
+    length of the input's keying edges. Each bit is decided from every point
+    of DOUT in the middle half of the bit.
     """
     last = range(len(s.PREAMBLE) - 4, len(s.PREAMBLE))
     edges = [s.PREAMBLE_S + k * s.BIT_S + edge_s / 2 for k in last]
     rising = s.PREAMBLE[last[0]] > s.PREAMBLE[last[0] - 1]
     latency = m.bit_latency(time, dout, vdd / 2, edges, first_rising=rising)
 
-    # sampled across the middle half of each bit
-    decided = m.decide_bits(time, dout, vdd / 2, s.PATTERN_S, s.BIT_S, len(pattern), latency, samples)
+    decided = m.decide_bits(time, dout, vdd / 2, s.PATTERN_S, s.BIT_S, len(pattern), latency)
     return latency, m.count_correct(decided, pattern)
+
+
+def startup_end(leg):
+    """End of a leg's start-up window: its preamble, or else its first step."""
+    keyed = {name: flag for name, _, _, _, flag, _ in s.INPUTS}
+    return s.PREAMBLE_S if keyed[leg] else s.steps(leg)[0]
+
+
+def step_windows(leg):
+    """Each step's window, from the step to the next step or the end."""
+    step1, step2, end = s.steps(leg)
+    return [(step1, step2), (step2, end)]
 
 
 def read_leg(run, leg):
@@ -70,7 +81,7 @@ def figures(run, vdd):
         t_env, env = envelopes[leg]
         reference = m.settled(t_env, env, s.steps(leg)[2], s.SETTLE_S)
         try:
-            startup[leg] = m.startup_time(t_env, env, 0.0, s.PREAMBLE_S, reference)
+            startup[leg] = m.startup_time(t_env, env, 0.0, startup_end(leg), reference)
             figure(f"startup_{leg}_us", startup[leg] * 1e6)
         except m.Unsettled as error:
             missing(f"startup_{leg}_us", error)
@@ -79,13 +90,13 @@ def figures(run, vdd):
         figure("startup_us", worst * 1e6)
         figure("acquire_margin_us", (s.PATTERN_S - worst) * 1e6)
 
-    # 6 dB steps, judged against the level before the first step
+    # 6 dB steps, each judged over its whole window against the level
+    # before the first step
     settle = {}
     overshoot = {}
     for leg in LEGS:
         t_env, env = envelopes[leg]
-        step1, step2, end = s.steps(leg)
-        for order, (start, stop) in enumerate(((step1, step2), (step2, end)), 1):
+        for order, (start, stop) in enumerate(step_windows(leg), 1):
             tag = f"{leg}_{order}"
             overshoot[tag] = m.overshoot_db(t_env, env, start, stop, before[leg])
             figure(f"overshoot_{tag}_db", overshoot[tag])

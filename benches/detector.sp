@@ -72,35 +72,15 @@ Xerr   vdd 0 vpkx vref ibea vctrl error_amp
 .control
 tran 5n 39u 0 5n
 
-* no carrier: floor, and the error amplifier's input as VX lifts it until
-* the boost stops and the output current crosses zero
+* no carrier: the post finds the error amplifier's input at which the
+* boost stops and the output current crosses zero as VX lifts it
 meas tran vpk_idle  avg v(vpk)     from=6u  to=8u
 meas tran vref_idle avg v(vref)    from=6u  to=8u
 meas tran iup_idle  avg i(vctrl)   from=6u  to=8u
-let iout = i(vctrl)
-let ramp = (time gt 8u) * (time lt 14u)
-let tzero = vecmin(time + 1 - ramp * (iout lt 0))
-let toff = vecmin(time + 1 - ramp * (iout lt 150n))
-let vin = v(vpkx)
-let floor_mv = 1000 * (vin[length(time) - 1] - vpk_idle)
-let boost_margin_mv = floor_mv
-let index = 0
-while index lt length(time)
-  if time[index] ge toff
-    let boost_margin_mv = 1000 * (vin[index] - vpk_idle)
-    break
-  end
-  let index = index + 1
-end
-while index lt length(time)
-  if time[index] ge tzero
-    let floor_mv = 1000 * (vin[index] - vpk_idle)
-    break
-  end
-  let index = index + 1
-end
 let idle_gap_mv = 1000 * (vref_idle - vpk_idle)
-let boost_idle = iup_idle gt 150n
+set wr_singlescale
+set wr_vecnames
+wrdata detector.txt v(vpk) v(vpkx) i(vctrl)
 
 * droop over four zero bits
 meas tran vpk_gap0 find v(vpk) at=21.2u
@@ -137,10 +117,7 @@ let vpk_up_mv = 1000 * vpk_up
 let vpk_over_mv = 1000 * vpk_over
 echo "vpk_idle_mv = $&vpk_idle_mv"
 echo "idle_gap_mv = $&idle_gap_mv"
-echo "floor_mv = $&floor_mv"
-echo "boost_margin_mv = $&boost_margin_mv"
 echo "iup_idle_na = $&iup_idle_na"
-echo "boost_idle = $&boost_idle"
 echo "reg_mvpp = $&reg_mvpp"
 echo "vpk_reg_mv = $&vpk_reg_mv"
 echo "droop_mv_us = $&droop_mv_us"

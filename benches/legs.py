@@ -58,6 +58,11 @@ def stopped(text):
     return "Timestep too small" in text
 
 
+def transient_op(text):
+    """True if ngspice found no operating point and settled one in time."""
+    return "Transient op" in text
+
+
 def tightened(text):
     """The deck text with the rerun's relative tolerance; None if it has none."""
     lines = text.splitlines(keepends=True)
@@ -97,16 +102,20 @@ def finish(workdir, jobs):
     return result
 
 
-def run(decks):
+def run(decks, from_op=()):
     """Run {name: deck text} in SIGNOFF_DIR; return {name: log text}.
 
     Every run must end with status 0, without an ngspice error line and
     without a transient that stopped early, or the bench stops with a
-    non-zero exit. A run that stopped on its time step is run once more at
-    the tighter tolerance; its first output is kept as name.stopped.log and
-    name.stopped.err.
+    non-zero exit. A run named in from_op starts from its operating point,
+    so it also fails if that point was a transient one. A run that stopped
+    on its time step is run once more at the tighter tolerance; its first
+    output is kept as name.stopped.log and name.stopped.err.
     """
     workdir = os.environ["SIGNOFF_DIR"]
+    unknown = set(from_op) - set(decks)
+    if unknown:
+        raise ValueError(f"no deck named {', '.join(sorted(unknown))}")
     spiceinit(workdir)
     done = finish(workdir, {name: start(workdir, name, text) for name, text in decks.items()})
     rerun = {}
@@ -121,6 +130,10 @@ def run(decks):
     failed = [name for name, (status, text) in done.items() if status != 0 or log_failed(text)]
     if failed:
         raise SystemExit(f"ngspice failed in {', '.join(sorted(failed))}; see the .log files in {workdir}")
+    shaky = [name for name in from_op if transient_op(done[name][1])]
+    if shaky:
+        raise SystemExit(f"no operating point in {', '.join(sorted(shaky))}, only a transient one; "
+                         f"see the .err files in {workdir}")
     return {name: text for name, (status, text) in done.items()}
 
 

@@ -13,7 +13,6 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import channel_post  # noqa: E402
 import legs  # noqa: E402
 import model  # noqa: E402
-import model_noise  # noqa: E402
 import stimulus  # noqa: E402
 
 SEED = 7
@@ -81,8 +80,7 @@ def main():
 
     # the chosen code receives the pattern on the model
     rows = np.loadtxt(os.path.join(workdir, "logic_pattern.txt"), skiprows=1)
-    _, correct = channel_post.received(rows[:, 0], rows[:, 1] * vdd, vdd,
-                                       samples=model_noise.SAMPLES, edge_s=0.0)
+    _, correct = channel_post.received(rows[:, 0], rows[:, 1] * vdd, vdd, edge_s=0.0)
     print(f"pattern_bits_correct = {correct}")
     failures += len(stimulus.PATTERN) - correct
 

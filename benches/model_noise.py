@@ -21,9 +21,6 @@ LONGEST_RUN = 4
 PATTERN_SEED = 5
 NOISE_SEED  = 13
 RECORD_S    = 10e-9
-# every recorded instant across the middle half of a bit; the model keys
-# its carrier with no edge time
-SAMPLES     = int(0.5 * stimulus.BIT_S / RECORD_S) + 1
 IDLE_END    = 300e-6
 IDLE_SPAN   = 200e-6
 
@@ -67,7 +64,8 @@ def main():
         model.finished(workdir, job, f"noise_{'pattern' if name == 'pattern' else f'idle_{name}'}.log")
 
     rows = np.loadtxt(os.path.join(workdir, "noise_pattern.txt"), skiprows=1)
-    _, correct = channel_post.received(rows[:, 0], rows[:, 4] * vdd, vdd, bits, SAMPLES, 0.0)
+    # the model keys its carrier with no edge time
+    _, correct = channel_post.received(rows[:, 0], rows[:, 4] * vdd, vdd, bits, 0.0)
     errors = len(bits) - correct
     for code in range(8):
         idle = np.loadtxt(os.path.join(workdir, f"noise_idle_{code}.txt"), skiprows=1)

@@ -51,31 +51,10 @@ meas tran hold_b_v find v(xb.xpeak.hold) at=100u
 let hold_10_mv = 1000*hold_a_v
 let hold_100_mv = 1000*hold_b_v
 
-* precharge ended: the onset source off for good, counted from the ramp end
-* A source still on at the end of the run counts as the whole window.
-let window_us = 15
-let ona = (v(xa.xbias.fy) lt v(vdd_a) - 0.1) * time
-let onb = (v(xb.xbias.fy) lt v(vdd_b) - 0.1) * time
-let enda = vecmax(ona)
-let endb = vecmax(onb)
-if enda lt 10u
-  let enda = 10u
-end
-if endb lt 100u
-  let endb = 100u
-end
-meas tran va find v(vctrl_a) at=enda
-meas tran vb find v(vctrl_b) at=endb
-let precharge_10_us = 1e6*(enda - 10u)
-let precharge_100_us = 1e6*(endb - 100u)
-let vctrl_pre_10_mv = 1000*va
-let vctrl_pre_100_mv = 1000*vb
-if enda gt 114u
-  let precharge_10_us = window_us
-end
-if endb gt 114u
-  let precharge_100_us = window_us
-end
+* precharge release and VCTRL there, from the waveforms
+set wr_singlescale
+set wr_vecnames
+wrdata powerup.txt v(vdd_a) v(vdd_b) v(vctrl_a) v(vctrl_b) v(xa.xbias.fy) v(xb.xbias.fy)
 
 * VCTRL 5 us after each ramp
 meas tran va5 find v(vctrl_a) at=15u
@@ -85,10 +64,6 @@ let vctrl_5_100_mv = 1000*vb5
 
 echo "hold_10_mv = $&hold_10_mv"
 echo "hold_100_mv = $&hold_100_mv"
-echo "vctrl_pre_10_mv = $&vctrl_pre_10_mv"
-echo "vctrl_pre_100_mv = $&vctrl_pre_100_mv"
-echo "precharge_10_us = $&precharge_10_us"
-echo "precharge_100_us = $&precharge_100_us"
 echo "vctrl_5_10_mv = $&vctrl_5_10_mv"
 echo "vctrl_5_100_mv = $&vctrl_5_100_mv"
 .endc

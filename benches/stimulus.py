@@ -17,30 +17,44 @@ CARRIER_HZ = 6e6
 BIT_S      = 1e-6
 EDGE_S     = 20e-9
 RAMP_S     = 1e-6
-PREAMBLE_S = 80e-6
+PREAMBLE_S = 40e-6
 SETTLE_S   = 5e-6
 
 PREAMBLE = [1, 0, 1, 0, 1, 0, 1, 0]
 PATTERN  = [int(c) for c in "11010000101101111001001110100011"]
 PATTERN_S = PREAMBLE_S + len(PREAMBLE) * BIT_S
+PATTERN_END_S = PATTERN_S + len(PATTERN) * BIT_S
 
-# a burst from power-up sets the reference, then idle, then the judged burst
+# A leg powered up into a burst sets the reference. The judged burst
+# starts from the operating point with no carrier, after an idle whose
+# last IDLE_CHECK_S is checked for movement.
 FIRST_S      = 5e-6
-IDLE_S       = 50e-6
-BURST_S      = 250e-6
-BURST_END_S  = 300e-6
+FIRST_END_S  = 50e-6
+BURST_S      = 20e-6
+BURST_END_S  = 70e-6
 IDLE_CHECK_S = 10e-6
+
+# burst amplitude (Vpp) of each burst leg
+BURSTS = {"d": 2e-3, "e": 200e-3}
 
 # ------------------------------------------------------------------
 # Inputs: name, amplitude before, between and after the steps (Vpp),
 # keyed, and the times of the two steps and of the end
 # ------------------------------------------------------------------
-# The legs without the pattern step once acquisition is judged, at the
-# preamble's start, so that they end 55 us before the pattern leg.
+# Each step is watched for STEP_WATCH_S, 25 us past the 20 us limit, so a
+# late excursion falls inside its own window. The legs without the pattern
+# step once acquisition is judged, and leg a 15 us after its pattern ends.
+STEP_WATCH_S = 45e-6
+
+
+def _step_times(first):
+    return (first, first + STEP_WATCH_S, first + 2 * STEP_WATCH_S)
+
+
 INPUTS = [
-    ("a", 2e-3,   4e-3,   2e-3,   True,  (135e-6, 160e-6, 185e-6)),
-    ("b", 20e-3,  40e-3,  20e-3,  False, (80e-6,  105e-6, 130e-6)),
-    ("c", 200e-3, 100e-3, 200e-3, False, (80e-6,  105e-6, 130e-6)),
+    ("a", 2e-3,   4e-3,   2e-3,   True,  _step_times(PATTERN_END_S + 15e-6)),
+    ("b", 20e-3,  40e-3,  20e-3,  False, _step_times(35e-6)),
+    ("c", 200e-3, 100e-3, 200e-3, False, _step_times(35e-6)),
 ]
 
 
@@ -73,7 +87,7 @@ def envelope_points(vpp_start, vpp_mid, vpp_end, keyed, times):
     if keyed:
         for index, bit in enumerate(bits()):
             move(PREAMBLE_S + index * BIT_S, peak[0] * bit)
-        move(PATTERN_S + len(PATTERN) * BIT_S, peak[0])
+        move(PATTERN_END_S, peak[0])
     step1, step2, end = times
     move(step1, peak[1])
     move(step2, peak[2])
@@ -87,20 +101,18 @@ def burst_ones(start, stop):
     return [start + (index + 0.5) * BIT_S for index in range(0, count, 2)]
 
 
-def burst_points(vpp):
-    """Alternating burst from power-up, idle, then the same burst again."""
+def burst_points(vpp, start, stop):
+    """No carrier, then an alternating burst from start to stop."""
     points = [(0.0, 0.0)]
     level = 0.0
-    for start, stop in ((FIRST_S, IDLE_S), (BURST_S, BURST_END_S)):
-        for index in range(int(round((stop - start) / BIT_S))):
-            value = vpp / 2 if index % 2 == 0 else 0.0
-            time = start + index * BIT_S
-            points.append((time, level))
-            points.append((time + EDGE_S, value))
-            level = value
-        points.append((stop, level))
-        points.append((stop + EDGE_S, 0.0))
-        level = 0.0
+    for index in range(int(round((stop - start) / BIT_S))):
+        value = vpp / 2 if index % 2 == 0 else 0.0
+        time = start + index * BIT_S
+        points.append((time, level))
+        points.append((time + EDGE_S, value))
+        level = value
+    points.append((stop, level))
+    points.append((stop + EDGE_S, 0.0))
     return points
 
 
@@ -120,8 +132,9 @@ def spice_lines(bench):
         for name, start, mid, end, keyed, times in INPUTS:
             lines.append(pwl(name, envelope_points(start, mid, end, keyed, times)))
     elif bench == "burst":
-        lines.append(pwl("d", burst_points(2e-3)))
-        lines.append(pwl("e", burst_points(200e-3)))
+        for name, vpp in BURSTS.items():
+            lines.append(pwl(f"{name}_power", burst_points(vpp, FIRST_S, FIRST_END_S)))
+            lines.append(pwl(f"{name}_idle", burst_points(vpp, BURST_S, BURST_END_S)))
     else:
         raise SystemExit(f"unknown bench {bench}")
     return lines

@@ -180,11 +180,11 @@ def regulation(run, out):
 
 
 def steps(run, out):
-    # The steps of a leg are 25 us apart and leg a's first one follows the
-    # pattern, so each trace is cut at the neighbouring event.
+    # Leg a's first step follows the pattern, so each trace is cut at the
+    # neighbouring event.
     fig, axes = figure()
     styles = ("-", "--")
-    pattern_end = s.PATTERN_S + len(s.PATTERN) * s.BIT_S
+    pattern_end = s.PATTERN_END_S
     for leg, level in CHANNEL_LEGS.items():
         t_env, env = channel_envelope(run, "tt", leg)
         step1, step2, end = s.steps(leg)

@@ -246,26 +246,32 @@ def bit_latency(t, dout, vth, edge_times, first_rising=True):
     return float(np.mean(delays))
 
 
-def decide_bits(t, dout, vth, t_first, period, count, latency, samples=9):
-    """Decide each bit from dout across the middle half of the bit.
+def decide_bits(t, dout, vth, t_first, period, count, latency):
+    """Decide each bit from every point of dout in the middle half of the bit.
 
-    The bit window is shifted by the latency. A bit whose samples all lie
-    above vth is 1, all below is 0, and a bit whose samples disagree is
-    UNDECIDED, which matches no expected bit.
+    The bit window is shifted by the latency. A bit whose points all lie
+    above vth is 1, all below is 0, and a bit whose points straddle vth is
+    UNDECIDED, which matches no expected bit. The ends of each window are
+    interpolated, so a window between two points is still decided.
     """
     t = np.asarray(t, dtype=float)
-    if samples < 2:
-        raise ValueError("at least two samples a bit")
-    offsets = period * (0.25 + 0.5 * np.arange(samples) / (samples - 1))
-    instants = t_first + latency + period * np.arange(count)[:, None] + offsets[None, :]
-    if instants.min() < t[0] or instants.max() > t[-1]:
-        raise ValueError("sampling instants outside the data")
-    high = np.interp(instants, t, np.asarray(dout, dtype=float)) > vth
+    dout = np.asarray(dout, dtype=float)
+    if t.shape != dout.shape or t.ndim != 1:
+        raise ValueError("t and dout must be 1-D arrays of equal length")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("t must not decrease")
+    begins = t_first + latency + period * (np.arange(count) + 0.25)
+    ends = begins + 0.5 * period
+    if count < 1 or begins[0] < t[0] or ends[-1] > t[-1]:
+        raise ValueError("bit windows outside the data")
+
     decided = []
-    for row in high:
-        if row.all():
+    for begin, end in zip(begins, ends):
+        inside = dout[(t > begin) & (t < end)]
+        values = np.concatenate([np.interp([begin, end], t, dout), inside])
+        if values.min() > vth:
             decided.append(1)
-        elif not row.any():
+        elif values.max() < vth:
             decided.append(0)
         else:
             decided.append(UNDECIDED)
@@ -295,17 +301,17 @@ def span(values):
     return float(values.max() - values.min())
 
 
-def drift(t, v, t_begin, t_end, span_s=1e-6):
-    """Change of v from t_begin to t_end, each a mean over span_s before it."""
+def peak_to_peak(t, v, t_begin, t_end):
+    """Largest minus smallest point of v from t_begin to t_end."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
-    means = []
-    for instant in (t_begin, t_end):
-        inside = (t >= instant - span_s) & (t <= instant)
-        if instant > t[-1] or not np.any(inside):
-            raise ValueError(f"no data before {instant:g}")
-        means.append(v[inside].mean())
-    return float(means[1] - means[0])
+    if t.shape != v.shape or t.ndim != 1:
+        raise ValueError("t and v must be 1-D arrays of equal length")
+    if not t_begin < t_end or t_begin < t[0] or t_end > t[-1]:
+        raise ValueError(f"[{t_begin:g}, {t_end:g}] not inside the data")
+    inside = v[(t >= t_begin) & (t <= t_end)]
+    values = np.concatenate([np.interp([t_begin, t_end], t, v), inside])
+    return float(values.max() - values.min())
 
 
 # ------------------------------------------------------------------

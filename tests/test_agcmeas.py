@@ -290,6 +290,43 @@ def test_glitch_outside_middle_half_is_ignored():
     assert agcmeas.decide_bits(t, dout, 0.6, 2e-6, BIT, len(bits), 150e-9) == bits
 
 
+def test_short_glitch_between_old_instants_counts_errors():
+    # 20 ns of the wrong level midway between two of nine instants that
+    # once sampled the middle half, 62.5 ns apart
+    bits = [1, 0, 1, 1, 0, 0, 0, 1]
+    t, dout, _ = data_output(bits, 150e-9, 150e-9)
+    glitch = np.zeros_like(t, dtype=bool)
+    for k in range(len(bits)):
+        centre = 2e-6 + 150e-9 + k * BIT + 0.25 * BIT + 1.5 * BIT / 16
+        glitch |= (t > centre - 10e-9) & (t < centre + 10e-9)
+    glitched = np.where(glitch, 1.2 - dout, dout)
+    old_instants = 2e-6 + 150e-9 + BIT * (np.arange(len(bits))[:, None] + 0.25 + 0.5 * np.arange(9) / 8)
+    assert not np.any(np.interp(old_instants, t, glitched) != np.interp(old_instants, t, dout))
+    decided = agcmeas.decide_bits(t, glitched, 0.6, 2e-6, BIT, len(bits), 150e-9)
+    assert decided == [agcmeas.UNDECIDED] * len(bits)
+
+
+def test_bit_window_between_two_points_is_decided():
+    # a record with one point per 2 us still decides from the interpolated ends
+    t = np.array([0.0, 2e-6, 4e-6, 6e-6])
+    dout = np.array([1.2, 1.2, 0.0, 0.0])
+    assert agcmeas.decide_bits(t, dout, 0.6, 0.0, BIT, 2, 0.0) == [1, 1]
+    assert agcmeas.decide_bits(t, dout, 0.6, 4e-6, BIT, 2, 0.0) == [0, 0]
+    assert agcmeas.decide_bits(t, dout, 0.6, 2e-6, BIT, 2, 0.0) == [1, 0]
+    assert agcmeas.decide_bits(t, dout, 0.6, 2.5e-6, BIT, 1, 0.0) == [agcmeas.UNDECIDED]
+
+
+def test_decisions_reject_garbled_input():
+    bits = [1, 0, 1, 1]
+    t, dout, _ = data_output(bits, 150e-9, 150e-9)
+    with pytest.raises(ValueError):
+        agcmeas.decide_bits(t, dout[:-1], 0.6, 2e-6, BIT, len(bits), 150e-9)
+    with pytest.raises(ValueError):
+        agcmeas.decide_bits(t[::-1], dout, 0.6, 2e-6, BIT, len(bits), 150e-9)
+    with pytest.raises(ValueError):
+        agcmeas.decide_bits(t, dout, 0.6, 2e-6, BIT, len(bits) + 2, 150e-9)
+
+
 def test_count_correct():
     assert agcmeas.count_correct([1, 0, 1, 1], [1, 1, 1, 0]) == 2
     assert agcmeas.count_correct([1, 0], [1, 0]) == 2
@@ -319,13 +356,31 @@ def test_span_rejects(values):
         agcmeas.span(values)
 
 
-def test_drift_sign_and_size():
+def test_peak_to_peak_of_a_climb():
+    # VCTRL still climbing at 1 mV/us reads 10 mV over 10 us, either way
     t = np.linspace(0, 100e-6, 20001)
-    rising = 0.4 + 2e3 * t
-    assert agcmeas.drift(t, rising, 80e-6, 100e-6) == pytest.approx(0.04, rel=0.01)
-    assert agcmeas.drift(t, 1 - rising, 80e-6, 100e-6) == pytest.approx(-0.04, rel=0.01)
+    rising = 0.4 + 1e3 * t
+    assert agcmeas.peak_to_peak(t, rising, 90e-6, 100e-6) == pytest.approx(0.01, rel=1e-6)
+    assert agcmeas.peak_to_peak(t, 1 - rising, 90e-6, 100e-6) == pytest.approx(0.01, rel=1e-6)
+    assert agcmeas.peak_to_peak(t, rising, 90e-6, 95e-6) == pytest.approx(0.005, rel=1e-6)
+
+
+def test_peak_to_peak_of_a_limit_cycle():
+    # a 10 us cycle has no drift between means 10 us apart, but its swing counts
+    t = np.linspace(0, 100e-6, 20001)
+    cycle = 0.9 + 2e-3 * np.sin(2 * np.pi * t / 10e-6)
+    assert agcmeas.peak_to_peak(t, cycle, 90e-6, 100e-6) == pytest.approx(4e-3, rel=1e-3)
+
+
+def test_peak_to_peak_rejects():
+    t = np.linspace(0, 100e-6, 201)
+    v = np.zeros_like(t)
     with pytest.raises(ValueError):
-        agcmeas.drift(t, rising, 80e-6, 120e-6)
+        agcmeas.peak_to_peak(t, v, 90e-6, 120e-6)
+    with pytest.raises(ValueError):
+        agcmeas.peak_to_peak(t, v, 95e-6, 90e-6)
+    with pytest.raises(ValueError):
+        agcmeas.peak_to_peak(t, v[:-1], 80e-6, 90e-6)
 
 
 # ------------------------------------------------------------------

@@ -5,6 +5,8 @@
 import os
 import sys
 
+import pytest
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
@@ -69,3 +71,25 @@ def test_warnings_stay_out_of_echoed_lines(tmp_path, monkeypatch):
     assert "singular matrix" in log
     with open(tmp_path / "warn.log") as handle:
         assert "singular matrix" not in handle.read()
+
+
+def test_transient_operating_point_fails_a_leg_from_its_op(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    deck = text("ngspice_transient_op_deck.sp")
+    log = legs.run({"op": deck})["op"]
+    assert legs.transient_op(log)
+    with pytest.raises(SystemExit, match="transient"):
+        legs.run({"op": deck}, from_op=["op"])
+
+
+def test_true_operating_point_passes(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    deck = text("ngspice_transient_op_deck.sp").replace("itl1=1 gminsteps=0 srcsteps=0 noopiter", "")
+    log = legs.run({"op": deck}, from_op=["op"])["op"]
+    assert not legs.transient_op(log)
+
+
+def test_unknown_leg_from_op_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        legs.run({"op": text("ngspice_transient_op_deck.sp")}, from_op=["opp"])
