@@ -20,7 +20,7 @@ Xa vdd_a amp_a dif_a dout_a vctrl_a 0 0 vdd_a channel_leg
 .save v(dout_a) v(dif_a) v(vdd_a)
 
 .control
-tran 5n 122u 0 5n
+tran 5n 82u 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata ripple.txt v(dout_a) v(dif_a) v(vdd_a)

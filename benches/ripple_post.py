@@ -15,8 +15,8 @@ from measure import agcmeas as m  # noqa: E402
 import channel_post  # noqa: E402
 import stimulus as s  # noqa: E402
 
-# steady carrier read for the envelope: the last 30 us before the preamble
-STEADY_S = 30e-6
+# steady carrier read for the envelope: the last 20 us before the preamble
+STEADY_S = 20e-6
 
 
 def envelope_ripple(t, dif, supply, vdd, begin, end):

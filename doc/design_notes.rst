@@ -361,6 +361,33 @@ boundaries fall moves with the length of the run folder's path. Standard
 error now goes to a file of its own beside the log, and the bench reads
 both for failures (tests/test_legs.py).
 
+5.11 Figures that could not fail, second round
+----------------------------------------------
+
+The burst bench judged its idle by two 1 us means of VCTRL 10 us apart,
+so a climb of 0.95 mV/us passed and a 10 us cycle read zero. The judged
+burst now starts from the DC operating point with no carrier, a run whose
+operating point came from a transient fails, the reference comes from a
+second leg powered up into the same burst, and the idle is judged by the
+peak-to-peak of VCTRL and VPK over its last 10 us. At tt the idle VCTRL is
+932.83 mV (the 200 us idle reached 932.80 mV), the idle peak-to-peak is
+1e-7 mV, and the bursts acquire in 6.42 and 15.75 us against 6.53 and
+15.09 us. The bench took 156 s against 458 s (signoff sim at tt, shared
+machine).
+
+Each bit is now decided from every simulated point of its middle half,
+since nine instants 62.5 ns apart missed a 20 ns glitch. Every step of
+the channel bench is watched for 45 us and judged over its whole window,
+since a 25 us window passed a step that left the band from 26 to 47 us.
+The preamble starts at 40 us and the 20 and 200 mVpp legs step at 35 us,
+twice the slowest start-up seen (16.4 us), and the pattern decks end at
+82 us. The powerup and detector figures moved to post-processors that
+print nothing when their event is missing. The old detector deck also
+read its crossing one point late, because (time + 1) - 1 rounds above
+time, which moved the floor by up to 0.22 mV. The loop bench now prints
+each leg's settled output and their spread, and the hpf bench loads the
+filter with vga_stage, which raised the loss at tt from 0.33 to 0.83 dB.
+
 6. Layout
 =========
 
