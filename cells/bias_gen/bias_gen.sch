@@ -16,7 +16,7 @@ T {VCTRL precharge to the onset} -480 420 0 0 0.3 0.3 {}
 T {VCTRL clamp at the top of the gain range} 180 420 0 0 0.3 0.3 {}
 T {gain converter referred to VZ} 1480 420 0 0 0.3 0.3 {}
 T {VG and VGC diodes, PTAT shift of VGC} 2080 420 0 0 0.3 0.3 {}
-T {VZ divider} 3000 420 0 0 0.3 0.3 {}
+T {VZ from a replica of the reference half} 2960 420 0 0 0.3 0.3 {}
 T {weak pull-up, long
 channel, under 1 uA} 30 -262 0 0 0.2 0.2 {}
 T {releases start-up
@@ -26,6 +26,10 @@ the PMOS diode} 230 -10 0 0 0.2 0.2 {}
 T {core PMOS diode} 430 -262 0 1 0.2 0.2 {}
 T {core PMOS mirror} 690 -262 0 0 0.2 0.2 {}
 T {core, K = 4 against M1} 430 -60 0 1 0.2 0.2 {}
+T {cascode, holds M2's drain
+off the supply} 420 -185 0 1 0.2 0.2 {}
+T {same cascode, puts M1's
+drain near M2's} 730 -185 0 0 0.2 0.2 {}
 T {core diode, 2 tail
 units at 5 uA} 690 -60 0 0 0.2 0.2 {}
 T {sets gm of the core, 1/Rs} 455 100 0 0 0.2 0.2 {}
@@ -52,7 +56,10 @@ T {replica input device,
 stage current density} 2570 -180 0 1 0.2 0.2 {}
 T {replica tail, 2 units} 2570 -20 0 1 0.2 0.2 {}
 T {VCM decoupling} 2735 -70 0 0 0.2 0.2 {}
-T {5 uA from the core} 2850 -262 0 1 0.2 0.2 {}
+T {5 uA from the core, long
+against the supply} 2850 -262 0 1 0.2 0.2 {}
+T {top third of the I R term,
+a tap for the core cascodes} 2915 -185 0 0 0.2 0.2 {}
 T {I R term tracks the tail
 saturation voltage} 2915 -58 0 0 0.2 0.2 {}
 T {replica of the input
@@ -116,10 +123,13 @@ T {sink mirror diode} 2870 1000 0 0 0.2 0.2 {}
 T {core current into vp} 3330 655 0 0 0.2 0.2 {}
 T {PTAT shift of VGC, core current
 times rppd, 0.5 V at 27 C} 3335 960 0 0 0.2 0.2 {}
-T {upper leg of the converter
-zero, VZ near 0.65 VDD} 3075 760 0 0 0.2 0.2 {}
-T {lower leg, 3 uA in the
-divider at 1.2 V} 3075 1190 0 0 0.2 0.2 {}
+T {one tail unit from the core
+mirror, long against the supply} 3075 640 0 0 0.2 0.2 {}
+T {replica of M25 at the
+tail current} 3075 745 0 0 0.2 0.2 {}
+T {replica of M26} 3075 905 0 0 0.2 0.2 {}
+T {core I R, 0.3 V at 27 C,
+sets the converter tail's vds} 3075 1050 0 0 0.2 0.2 {}
 C {iopin.sym} -100 -400 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -100 200 0 1 {name=p2 lab=VSS}
 C {ipin.sym} 1000 -240 0 0 {name=p3 lab=IBIAS}
@@ -138,7 +148,15 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 460 -300 0 1 {name=M3 w=4u l=2u ng=2 m=1 model=sg
 C {sg13g2_pr/sg13_lv_pmos.sym} 660 -300 0 0 {name=M4 w=4u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 -100 0 1 {name=M2 w=16u l=2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 -100 0 0 {name=M1 w=4u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 440 170 0 0 {name=R1 w=0.5e-6 l=31u body=VSS model=rppd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 -170 0 1 {name=M57 w=16u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 -160 0 0 {name=M58 w=16u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 400 -170 0 0 {name=l64 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 -170 0 1 {name=l65 sig_type=std_logic lab=vt}
+C {lab_pin.sym} 620 -160 0 0 {name=l66 sig_type=std_logic lab=vt}
+C {lab_pin.sym} 720 -160 0 1 {name=l67 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 440 -135 0 0 {name=l68 sig_type=std_logic lab=cd}
+C {lab_pin.sym} 680 -130 0 1 {name=l69 sig_type=std_logic lab=d1}
+C {sg13g2_pr/rppd.sym} 440 170 0 0 {name=R1 w=0.5e-6 l=28u body=VSS model=rppd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cpara.sym} 800 -140 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1040 -110 0 0 {name=C5 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 920 -20 0 0 {name=C6 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
@@ -154,8 +172,10 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -300 0 0 {name=M13 w=4u l=2u ng=5 m=1 model=
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -220 0 1 {name=M16 w=2.67u l=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -60 0 1 {name=M17 w=4u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2720 -110 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2880 -300 0 0 {name=M14 w=4u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2900 -110 0 0 {name=R2 w=0.5e-6 l=106u body=VSS model=rppd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2880 -300 0 0 {name=M14 w=8u l=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2900 -170 0 0 {name=R2 w=0.5e-6 l=35u body=VSS model=rppd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2900 -110 0 0 {name=R8 w=0.5e-6 l=71u body=VSS model=rppd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2900 -140 0 1 {name=l70 sig_type=std_logic lab=vt}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2880 20 0 0 {name=M15 w=2.67u l=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 620 0 0 {name=M47 w=32u l=0.5u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -310 860 0 0 {name=M48 w=0.5u l=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -183,7 +203,15 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2400 800 0 0 {name=M24 w=0.5u l=16u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_nmos.sym} 2660 960 0 1 {name=M38 w=4u l=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2840 960 0 0 {name=M37 w=4u l=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2840 620 0 0 {name=M36 w=16u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 3060 700 0 0 {name=R3 w=0.5e-6 l=270u body=VSS model=rppd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3040 620 0 0 {name=M54 w=8u l=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3040 800 0 0 {name=M55 w=40u l=1u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3040 960 0 0 {name=M56 w=40u l=1u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3060 1070 0 0 {name=R7 w=0.5e-6 l=220u body=VSS model=rppd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3020 620 0 0 {name=l59 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 3120 800 0 1 {name=l60 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3120 960 0 1 {name=l61 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3000 880 0 0 {name=l62 sig_type=std_logic lab=zm}
+C {lab_pin.sym} 3060 1020 0 1 {name=l63 sig_type=std_logic lab=zr}
 C {sg13g2_pr/rppd.sym} 2580 760 0 0 {name=R6 w=0.5e-6 l=110u body=VSS model=rppd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 620 0 0 {name=M53 w=4u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 3320 960 0 0 {name=R5 w=0.5e-6 l=175u body=VSS model=rppd spiceprefix=X b=0 m=1}
@@ -195,7 +223,6 @@ C {lab_pin.sym} 3280 620 0 0 {name=l53 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 3320 700 0 1 {name=l54 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 3320 930 0 1 {name=l55 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 3320 1300 0 1 {name=l56 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 3060 1270 0 0 {name=R4 w=0.5e-6 l=500u body=VSS model=rppd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -60 -300 0 0 {name=l1 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -60 -100 0 0 {name=l2 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 150 -150 0 1 {name=l3 sig_type=std_logic lab=su}
@@ -243,7 +270,7 @@ C {lab_pin.sym} 2520 800 0 1 {name=l44 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2640 880 0 1 {name=l45 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 2780 910 0 0 {name=l46 sig_type=std_logic lab=is}
 C {lab_pin.sym} 2780 620 0 0 {name=l47 sig_type=std_logic lab=pe}
-C {lab_pin.sym} 3060 800 0 0 {name=l48 sig_type=std_logic lab=vz}
+C {lab_pin.sym} 3060 700 0 1 {name=l48 sig_type=std_logic lab=vz}
 N -100 -400 20 -400 {lab=VDD}
 N 20 -400 440 -400 {lab=VDD}
 N 440 -400 680 -400 {lab=VDD}
@@ -288,16 +315,21 @@ N 500 -300 500 -240 {lab=pc}
 N 500 -240 440 -240 {lab=pc}
 N 440 -270 440 -240 {lab=pc}
 N 440 -240 440 -200 {lab=pc}
-N 440 -200 440 -130 {lab=pc}
+N 440 -140 440 -135 {lab=cd}
+N 440 -135 440 -130 {lab=cd}
+N 440 -170 400 -170 {lab=VSS}
+N 480 -170 520 -170 {lab=vt}
 N 680 -400 680 -330 {lab=VDD}
 N 680 -300 680 -330 {lab=VDD}
 N 680 -270 680 -200 {lab=NB}
-N 680 -200 680 -160 {lab=NB}
-N 680 -160 680 -130 {lab=NB}
+N 680 -200 680 -190 {lab=NB}
+N 640 -160 620 -160 {lab=vt}
+N 680 -160 720 -160 {lab=VSS}
 N 480 -100 600 -100 {lab=NB}
 N 600 -100 640 -100 {lab=NB}
 N 600 -100 600 -160 {lab=NB}
-N 600 -160 680 -160 {lab=NB}
+N 600 -160 600 -200 {lab=NB}
+N 600 -200 680 -200 {lab=NB}
 N 440 -100 330 -100 {lab=VSS}
 N 440 -70 440 -30 {lab=rs}
 N 440 -30 440 140 {lab=rs}
@@ -364,7 +396,7 @@ N 2900 -300 2900 -330 {lab=VDD}
 N 2860 -300 2820 -300 {lab=pc}
 N 2900 -270 2900 -240 {lab=VCM}
 N 2900 -240 2900 -220 {lab=VCM}
-N 2900 -220 2900 -140 {lab=VCM}
+N 2900 -220 2900 -200 {lab=VCM}
 N 2900 -240 3000 -240 {lab=VCM}
 N 2900 -80 2900 -40 {lab=vv}
 N 2900 -40 2900 -10 {lab=vv}
@@ -538,9 +570,24 @@ N 2860 650 2860 910 {lab=is}
 N 2860 910 2860 930 {lab=is}
 N 2860 960 2860 990 {lab=VSS}
 N 2860 990 2860 1300 {lab=VSS}
-N 3060 500 3060 670 {lab=VDD}
-N 3060 730 3060 800 {lab=vz}
-N 3060 800 3060 1240 {lab=vz}
+N 3060 500 3060 590 {lab=VDD}
+N 3060 620 3060 590 {lab=VDD}
+N 3060 650 3060 700 {lab=vz}
+N 3060 700 3060 740 {lab=vz}
+N 3060 740 3060 770 {lab=vz}
+N 3020 800 3000 800 {lab=vz}
+N 3000 800 3000 740 {lab=vz}
+N 3000 740 3060 740 {lab=vz}
+N 3060 800 3120 800 {lab=VSS}
+N 3060 830 3060 880 {lab=zm}
+N 3060 880 3060 930 {lab=zm}
+N 3020 960 3000 960 {lab=zm}
+N 3000 960 3000 880 {lab=zm}
+N 3000 880 3060 880 {lab=zm}
+N 3060 960 3120 960 {lab=VSS}
+N 3060 990 3060 1020 {lab=zr}
+N 3060 1020 3060 1040 {lab=zr}
+N 3060 1100 3060 1300 {lab=VSS}
 N 3060 500 3320 500 {lab=VDD}
 N 3320 500 3320 590 {lab=VDD}
 N 3320 620 3320 590 {lab=VDD}
