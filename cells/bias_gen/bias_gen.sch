@@ -28,8 +28,8 @@ T {core PMOS mirror} 690 -262 0 0 0.2 0.2 {}
 T {core, K = 4 against M1} 430 -60 0 1 0.2 0.2 {}
 T {cascode, holds M2's drain
 off the supply} 420 -185 0 1 0.2 0.2 {}
-T {same cascode, puts M1's
-drain near M2's} 730 -185 0 0 0.2 0.2 {}
+T {matches M57, gate on VCM
+for a sure operating point} 730 -185 0 0 0.2 0.2 {}
 T {core diode, 2 tail
 units at 5 uA} 690 -60 0 0 0.2 0.2 {}
 T {sets gm of the core, 1/Rs} 455 100 0 0 0.2 0.2 {}
@@ -152,7 +152,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 460 -170 0 1 {name=M57 w=16u l=1u ng=4 m=1 model=
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 -160 0 0 {name=M58 w=16u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 -170 0 0 {name=l64 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 -170 0 1 {name=l65 sig_type=std_logic lab=vt}
-C {lab_pin.sym} 620 -160 0 0 {name=l66 sig_type=std_logic lab=vt}
+C {lab_pin.sym} 620 -160 0 0 {name=l66 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 720 -160 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440 -135 0 0 {name=l68 sig_type=std_logic lab=cd}
 C {lab_pin.sym} 680 -130 0 1 {name=l69 sig_type=std_logic lab=d1}
@@ -323,7 +323,7 @@ N 680 -400 680 -330 {lab=VDD}
 N 680 -300 680 -330 {lab=VDD}
 N 680 -270 680 -200 {lab=NB}
 N 680 -200 680 -190 {lab=NB}
-N 640 -160 620 -160 {lab=vt}
+N 640 -160 620 -160 {lab=VCM}
 N 680 -160 720 -160 {lab=VSS}
 N 480 -100 600 -100 {lab=NB}
 N 600 -100 640 -100 {lab=NB}
