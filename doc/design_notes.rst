@@ -813,6 +813,65 @@ commit 611b0b7 at 99.65 us with a timestep too small at IBIAS. Its saved
 deck run again at reltol 8e-4 ran through to 250 us (AGC Channel
 Records, section 2).
 
+7.21 Gain law that followed the supply
+--------------------------------------
+
+The converter compared VCTRL with VZ from an rppd divider at 0.65 VDD,
+while VCTRL sits on its capacitor to VSS. With VCTRL held at the settled
+2 and 200 mVpp points, 10 mV more supply moved the chain gain at 6 MHz by
+-2.18 and -0.79 dB at tt, -1.16 and -0.72 dB at ss_hot, -1.66 and
+-1.16 dB at ss_cold, and -3.03 and -1.17 dB at ff_cold (supply bench).
+VZ is now the gate of a replica of the reference half (M55 and M56, equal
+to M25 and M26). The replica carries one tail unit from the core mirror
+(M54) on an rppd of 220u (R7), so VZ is two gate-source voltages plus the
+core's I R, and the tail node sits at that I R term when the reference
+half carries the tail. The margin vds - vdsat of the converter tail M19
+at ss_cold's 200 mVpp point rose from 4.8 to 67 mV. The shift is now
+0.11 to 0.19 dB at the four corners (signoff sim of the supply bench).
+
+7.22 Core current that followed the supply
+------------------------------------------
+
+With VZ referred to VSS, 10 mV of supply still moved the gain by up to
+-0.56 dB at ss_cold (scratch sweep, VCTRL 0.70 V). The core current rose
+0.6 % for 10 mV, because M2's drain sat one PMOS gate-source voltage
+under VDD and drain-induced barrier lowering raised its current, which
+moved VZ by 1.5 mV and VCM by 1.4 mV. The NMOS cascode M57 now holds M2's
+drain off the supply, and M58 sits on M1's side. The current moves 0.08
+to 0.12 % for 10 mV over the corners. R1 went from 31u to 28u to restore
+5.1 uA at tt, and M54 and M14 are longer (8u/8u and 8u/4u) for less
+output conductance.
+
+7.23 Core cascode in triode at ss_hot
+-------------------------------------
+
+With its gate on VCM, M57 had 59 mV of drain-source voltage at ss_hot,
+where VCM is 0.70 V, so M2's drain still followed the supply and the
+2 mVpp point moved 0.32 dB for 10 mV. M57's gate now takes a tap a third
+of the way down VCM's I R term (R2 of 35u over R8 of 71u), which leaves
+it 148 mV at ss_hot, and the shift there is 0.11 dB. With M58 on the same
+tap, the gain bench's operating point at ss_cold did not converge, so
+M58's gate is back on VCM, where it conducts in triode.
+
+7.24 Top of VGC at the 2 mVpp point
+-----------------------------------
+
+VGC's top is still set against VDD through M22 and R6. At the 2 mVpp
+point at ss_hot VGC sits about 40 mV under VDD and moves about 8 mV for
+10 mV of supply, which adds about +0.09 dB against the negative shift of
+the rest (scratch sweep with M22 on a fixed supply). At tt, ss_cold and
+ff_cold VGC is further from its top at that point and moves by about
+1 mV or less.
+
+7.25 Idle gain raised by the new reference
+------------------------------------------
+
+The VCTRL clamp still follows VZ, so with the new reference the maximum
+gain rose from 63.0 to 64.6 dB at tt, from 58.2 to 62.9 dB at ss_cold and
+from 58.4 to 61.5 dB at ss_hot (gain bench, signoff sim). That is the
+idle gain, and it raises the idle noise of note 9.1. A clamp referred to
+a gain replica is not yet built.
+
 8. Real-number model and threshold search
 =========================================
 
