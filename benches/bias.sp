@@ -1,7 +1,7 @@
 Start-up of the bias generator on fast and slow supply ramps
 * ------------------------------------------------------------------
 * bias.sp
-* Bias core start-up and precharge on 1 us and 1 ms ramps
+* Bias start-up, precharge and idle tail margins
 * ------------------------------------------------------------------
 .option method=gear reltol=1e-4
 .param tfast=1u tslow=1m
@@ -30,8 +30,25 @@ xpds   PDS PDS 0 0 sg13_lv_nmos w=2u l=1u ng=2 m=1
 xeas   EAS EAS 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
 xdms   DMS DMS 0 0 sg13_lv_nmos w=2u l=1u ng=2 m=1
 
+* idle copy on the fast ramp, with the cells that carry its bias currents
+* and no signal. The detector inputs sit on VCM, as the detector hpf's shunt
+* resistors hold them at DC, and the error amplifier closes VCTRL.
+ibi    VDDF  IBI   pwl(0 0 1u 10u)
+cibi   IBI   0     1p
+vri    VRS   0     pwl(0 0 1u 0.185)
+rri    VRS   VRI   10k
+cri    VRI   0     10p
+xbi    VDDF 0 IBI CTI VCMI NBI VGI VGCI PDI EAI DMI bias_gen
+xnbi   VDDF NBI 0 0 sg13_lv_nmos w=248u l=2u ng=124 m=1
+cvgi   VGI   0    100f
+cvgci  VGCI  0    100f
+xpki   VDDF 0 VCMI VCMI VRI PDI VPKI peak_det
+xeai   VDDF 0 VPKI VRI EAI CTI error_amp
+xdmi   VDDF 0 VCMI VCMI 0 0 VDDF DMI DOUTI ask_demod
+cdi    DOUTI 0    5f
+
 .control
-save v(NBF) v(NBS) v(CTF) v(CTS)
+save v(NBF) v(NBS) v(CTF) v(CTS) v(CTI)
 tran 10n 1.03m 0 10n
 
 * NB window and fast against slow
@@ -90,5 +107,74 @@ echo "vctrl_slow_mv = $&vctrl_slow_mv"
 echo "vctrl_mismatch_mv = $&vctrl_mismatch_mv"
 echo "precharge_fast_us = $&precharge_fast_us"
 echo "precharge_slow_us = $&precharge_slow_us"
+
+* Idle margins vds - vdsat at the end of the run, each tail and fixed current
+* source of the idle copy. Left out on purpose: comparator loads whose drains
+* rest at a rail by function (the demodulator's threshold sinks on CP, the
+* precharge onset source M47, GX, EN and POR in peak_det), switches and
+* sinks that are off with no signal (MDI), and the mirrors that carry the
+* converter's output current (M21, M22, M36, M38, M40).
+let tail_margin_mv = 1e4
+set tail_device = none
+
+let bias_gen_margin_mv = 1e4
+foreach dev n.xbi.xm4.nsg13_lv_pmos n.xbi.xm9.nsg13_lv_nmos n.xbi.xm11.nsg13_lv_pmos n.xbi.xm12.nsg13_lv_pmos n.xbi.xm13.nsg13_lv_pmos n.xbi.xm14.nsg13_lv_pmos n.xbi.xm17.nsg13_lv_nmos n.xbi.xm19.nsg13_lv_nmos n.xbi.xm44.nsg13_lv_pmos n.xbi.xm48.nsg13_lv_nmos n.xbi.xm52.nsg13_lv_pmos n.xbi.xm53.nsg13_lv_pmos
+  let margin = 1000 * (@{$dev}[vds] - @{$dev}[vdss])
+  if margin lt bias_gen_margin_mv
+    let bias_gen_margin_mv = margin
+  end
+  if margin lt tail_margin_mv
+    let tail_margin_mv = margin
+    set tail_device = $dev
+  end
+end
+
+let peak_det_margin_mv = 1e4
+foreach dev n.xpki.xmbp.nsg13_lv_nmos n.xpki.xmta1.nsg13_lv_nmos n.xpki.xmta2.nsg13_lv_nmos n.xpki.xmtb1.nsg13_lv_nmos n.xpki.xmtb2.nsg13_lv_nmos n.xpki.xmrta.nsg13_lv_nmos n.xpki.xmrtb.nsg13_lv_nmos n.xpki.xmiga.nsg13_lv_nmos n.xpki.xmigb.nsg13_lv_nmos n.xpki.xmfb.nsg13_lv_pmos n.xpki.xmot.nsg13_lv_pmos n.xpki.xmps.nsg13_lv_pmos
+  let margin = 1000 * (@{$dev}[vds] - @{$dev}[vdss])
+  if margin lt peak_det_margin_mv
+    let peak_det_margin_mv = margin
+  end
+  if margin lt tail_margin_mv
+    let tail_margin_mv = margin
+    set tail_device = $dev
+  end
+end
+
+let error_amp_margin_mv = 1e4
+foreach dev n.xeai.xmb1.nsg13_lv_nmos n.xeai.xmt.nsg13_lv_pmos n.xeai.xmut.nsg13_lv_pmos n.xeai.xmdt.nsg13_lv_pmos n.xeai.xmui.nsg13_lv_nmos
+  let margin = 1000 * (@{$dev}[vds] - @{$dev}[vdss])
+  if margin lt error_amp_margin_mv
+    let error_amp_margin_mv = margin
+  end
+  if margin lt tail_margin_mv
+    let tail_margin_mv = margin
+    set tail_device = $dev
+  end
+end
+
+let ask_demod_margin_mv = 1e4
+foreach dev n.xdmi.xm3.nsg13_lv_nmos n.xdmi.xm4.nsg13_lv_nmos
+  let margin = 1000 * (@{$dev}[vds] - @{$dev}[vdss])
+  if margin lt ask_demod_margin_mv
+    let ask_demod_margin_mv = margin
+  end
+  if margin lt tail_margin_mv
+    let tail_margin_mv = margin
+    set tail_device = $dev
+  end
+end
+
+let converter_tail_margin_mv = 1000 * (@n.xbi.xm19.nsg13_lv_nmos[vds] - @n.xbi.xm19.nsg13_lv_nmos[vdss])
+let vctrl_idle_mv = 1000 * v(CTI)[length(v(CTI))-1]
+
+echo "vctrl_idle_mv = $&vctrl_idle_mv"
+echo "converter_tail_margin_mv = $&converter_tail_margin_mv"
+echo "bias_gen_margin_mv = $&bias_gen_margin_mv"
+echo "peak_det_margin_mv = $&peak_det_margin_mv"
+echo "error_amp_margin_mv = $&error_amp_margin_mv"
+echo "ask_demod_margin_mv = $&ask_demod_margin_mv"
+echo "tail_margin_mv = $&tail_margin_mv"
+echo "worst tail margin at $tail_device"
 .endc
 .end

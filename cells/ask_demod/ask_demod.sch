@@ -17,12 +17,14 @@ T {slicer} 2110 -480 0 0 0.3 0.3 {}
 T {0.15 pF bypass of IB; without it a
 burst run stopped on a timestep here} -1090 345 0 0 0.2 0.2 {}
 T {10 units of 0.5 uA, long L
-for mirror accuracy} -930 250 0 0 0.2 0.2 {}
-T {area for a 4.4 mV sigma of the trip centre,
-input load about 34 fF per side} -450 15 0 0 0.2 0.2 {}
+for mirror accuracy, 2 um
+wide for a low Vdsat} -930 250 0 0 0.2 0.2 {}
+T {wide for the tail headroom at ss_cold,
+input load about 74 fF per side} -450 15 0 0 0.2 0.2 {}
 T {matched to M1} -790 15 0 1 0.2 0.2 {}
 T {pair A tail,
-20 units, 10 uA} -560 205 0 0 0.2 0.2 {}
+20 units, 10 uA,
+50 mV over Vdsat at ss_cold} -560 205 0 0 0.2 0.2 {}
 T {wide for low Vsg, pair
 headroom at 1.08 V} -510 -165 0 1 0.2 0.2 {}
 T {matched to M5} -790 -235 0 1 0.2 0.2 {}
@@ -88,28 +90,28 @@ C {ipin.sym} -1100 -40 0 0 {name=p7 lab=C2}
 C {iopin.sym} -1100 140 0 1 {name=p8 lab=IB}
 C {opin.sym} 2600 -85 0 0 {name=p9 lab=DOUT}
 C {sg13g2_pr/cap_cmim.sym} -1060 290 0 0 {name=CIB model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -960 200 0 0 {name=M0 w=10u l=2u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -480 0 0 1 {name=M1 w=1.5u l=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -720 0 0 0 {name=M2 w=1.5u l=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -620 160 0 0 {name=M3 w=20u l=2u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -960 200 0 0 {name=M0 w=20u l=2u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -480 0 0 1 {name=M1 w=3u l=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -720 0 0 0 {name=M2 w=3u l=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -620 160 0 0 {name=M3 w=40u l=2u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -480 -250 0 1 {name=M5 w=8u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -720 -250 0 0 {name=M6 w=8u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -120 -250 0 0 {name=M7 w=8u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 120 -250 0 1 {name=M8 w=8u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 120 0 0 1 {name=M1a w=1.5u l=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -120 0 0 0 {name=M2a w=1.5u l=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 160 0 0 {name=M4 w=20u l=2u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 0 0 1 {name=M1a w=3u l=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -120 0 0 0 {name=M2a w=3u l=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 160 0 0 {name=M4 w=40u l=2u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 -250 0 1 {name=M9 w=4u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 -250 0 0 {name=M10 w=4u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 -250 0 0 {name=M11 w=7u l=1u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 -250 0 1 {name=M12 w=7u l=1u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 80 0 0 {name=M13 w=2u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 80 0 0 {name=M13 w=4u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 240 0 0 {name=M14 w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 80 0 0 {name=M15 w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 80 0 0 {name=M15 w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 240 0 0 {name=M16 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 80 0 0 {name=M17 w=2u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 80 0 0 {name=M17 w=4u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1480 240 0 0 {name=M18 w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 80 0 0 {name=M19 w=4u l=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 80 0 0 {name=M19 w=8u l=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 240 0 0 {name=M20 w=8u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2130 -250 0 0 {name=M21 w=3u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2130 80 0 0 {name=M22 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

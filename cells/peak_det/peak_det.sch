@@ -41,13 +41,14 @@ N 1400 400 1860 400 {lab=VSS}
 N 1860 400 2040 400 {lab=VSS}
 
 T {Bias} -1640 -590 0 0 0.3 0.3 {}
-T {IB diode, 0.25 uA
-per finger} -1590 318 0 1 0.2 0.2 {}
+T {IB diode, 0.25 uA per
+2 um finger, wide for
+a low Vdsat on every copy} -1590 318 0 1 0.2 0.2 {}
 T {PMOS reference 1 uA} -1350 318 0 0 0.2 0.2 {}
 T {PMOS reference
 diode} -1370 -342 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1560 280 0 1 {name=MB0 w=10u l=8u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1380 280 0 0 {name=MBP w=2u l=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1560 280 0 1 {name=MB0 w=40u l=8u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1380 280 0 0 {name=MBP w=8u l=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1340 -380 0 1 {name=MP0 w=8u l=2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -1250 -320 0 1 {name=l1 sig_type=std_logic lab=PBIAS}
 N -1800 200 -1580 200 {lab=IB}
@@ -79,8 +80,9 @@ T {half copy
 against MA2Y} -730 -342 0 0 0.2 0.2 {}
 T {half copy
 against MA2G} -510 -342 0 0 0.2 0.2 {}
-T {input, weak inversion
-for gm, small Cgs} -950 -42 0 0 0.2 0.2 {}
+T {input, wide for the
+source node headroom,
+long for the gate offset} -950 -42 0 0 0.2 0.2 {}
 T {half of the INN
 input, into the
 hold node} -690 -60 0 0 0.2 0.2 {}
@@ -88,14 +90,16 @@ T {half of the INN input,
 into the carrier gate} -510 -42 0 0 0.2 0.2 {}
 T {degeneration 76 kOhm, sets Gm} -880 60 0 0 0.2 0.2 {hcenter=true}
 T {tail 3 uA, room for
-over-levels above 2 VREF} -1000 300 0 1 0.2 0.2 {}
+over-levels above 2 VREF,
+50 mV over Vdsat at ss_cold} -1000 300 0 1 0.2 0.2 {}
 T {tail 3 uA, room for
-over-levels above 2 VREF} -700 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -980 280 0 0 {name=MTA1 w=6u l=8u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -720 280 0 1 {name=MTA2 w=6u l=8u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -980 -80 0 0 {name=MA1 w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -720 -80 0 1 {name=MA2Y w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -540 -80 0 0 {name=MA2G w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+over-levels above 2 VREF,
+50 mV over Vdsat at ss_cold} -700 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -980 280 0 0 {name=MTA1 w=24u l=8u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -720 280 0 1 {name=MTA2 w=24u l=8u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -980 -80 0 0 {name=MA1 w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -720 -80 0 1 {name=MA2Y w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -540 -80 0 0 {name=MA2G w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -880 100 3 1 {name=RSA w=0.5e-6 l=150e-6 body=VSS model=rppd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} -940 -380 0 1 {name=MDA w=8u l=2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -760 -380 0 0 {name=MXYA w=4u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -162,8 +166,9 @@ T {half copy
 against MB2Y} -30 -342 0 0 0.2 0.2 {}
 T {half copy
 against MB2G} 190 -342 0 0 0.2 0.2 {}
-T {input, weak inversion
-for gm, small Cgs} -250 -42 0 0 0.2 0.2 {}
+T {input, wide for the
+source node headroom,
+long for the gate offset} -250 -42 0 0 0.2 0.2 {}
 T {half of the INP
 input, into the
 hold node} 10 -60 0 0 0.2 0.2 {}
@@ -171,14 +176,16 @@ T {half of the INP input,
 into the carrier gate} 190 -42 0 0 0.2 0.2 {}
 T {degeneration 76 kOhm, sets Gm} -180 60 0 0 0.2 0.2 {hcenter=true}
 T {tail 3 uA, room for
-over-levels above 2 VREF} -300 300 0 1 0.2 0.2 {}
+over-levels above 2 VREF,
+50 mV over Vdsat at ss_cold} -300 300 0 1 0.2 0.2 {}
 T {tail 3 uA, room for
-over-levels above 2 VREF} 0 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -280 280 0 0 {name=MTB1 w=6u l=8u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 280 0 1 {name=MTB2 w=6u l=8u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -280 -80 0 0 {name=MB1 w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 -80 0 1 {name=MB2Y w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 -80 0 0 {name=MB2G w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+over-levels above 2 VREF,
+50 mV over Vdsat at ss_cold} 0 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -280 280 0 0 {name=MTB1 w=24u l=8u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 280 0 1 {name=MTB2 w=24u l=8u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -280 -80 0 0 {name=MB1 w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -80 0 1 {name=MB2Y w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 -80 0 0 {name=MB2G w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -180 100 3 1 {name=RSB w=0.5e-6 l=150e-6 body=VSS model=rppd spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} -240 -380 0 1 {name=MDB w=8u l=2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -60 -380 0 0 {name=MXYB w=4u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -379,7 +386,7 @@ N 2820 1700 2940 1700 {lab=VSS}
 N 2940 1700 3060 1700 {lab=VSS}
 N 3060 1700 3180 1700 {lab=VSS}
 
-T {Carrier gate, 0.25 uA and a sixteenth of the held current} -1700 710 0 0 0.3 0.3 {}
+T {Carrier gate, 0.28 uA and a sixteenth of the held current} -1700 710 0 0 0.3 0.3 {}
 T {GA and GB idle at the pair's source node, so each is read by an NMOS whose source is a follower
 replica of that node. GX then falls only to that replica, and a PMOS inverter reads it.} -1700 745 0 0 0.2 0.2 {}
 T {0.25 uA pull-up of GX} -890 938 0 0 0.2 0.2 {}
@@ -393,18 +400,24 @@ current density} -1250 1200 0 1 0.2 0.2 {}
 T {replica of the INP half
 of pair B, at its
 current density} -550 1200 0 0 0.2 0.2 {}
-T {replica tail 0.5 uA} -1030 1618 0 1 0.2 0.2 {}
-T {replica tail 0.5 uA} -770 1618 0 0 0.2 0.2 {}
+T {replica tail 0.5 uA,
+same density as
+the pair tails} -1030 1618 0 1 0.2 0.2 {}
+T {replica tail 0.5 uA,
+same density as
+the pair tails} -770 1618 0 0 0.2 0.2 {}
 T {threshold, about
 1/16 of MHA} -1330 1438 0 0 0.2 0.2 {}
 T {threshold, about
 1/16 of MHB} -470 1438 0 1 0.2 0.2 {}
-T {0.25 uA, keeps the gate
+T {0.28 uA, keeps the gate
 shut with no carrier
-under mismatch} -1570 1438 0 0 0.2 0.2 {}
-T {0.25 uA, keeps the gate
+under mismatch, and
+opens it after 6 dB down at ss_hot} -1570 1438 0 0 0.2 0.2 {}
+T {0.28 uA, keeps the gate
 shut with no carrier
-under mismatch} -230 1438 0 1 0.2 0.2 {}
+under mismatch, and
+opens it after 6 dB down at ss_hot} -230 1438 0 1 0.2 0.2 {}
 T {gate inverter, PMOS because
 GX only falls to the
 replica source} 110 938 0 0 0.2 0.2 {}
@@ -415,17 +428,17 @@ near its threshold cannot
 chatter at the carrier rate} 235 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1360 1400 0 0 {name=MHGA w=0.5u l=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -440 1400 0 1 {name=MHGB w=0.5u l=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1600 1400 0 0 {name=MIGA w=0.5u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 1400 0 1 {name=MIGB w=0.5u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1220 1180 0 0 {name=MRA w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1000 1580 0 1 {name=MRTA w=1u l=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -580 1180 0 1 {name=MRB w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -800 1580 0 0 {name=MRTB w=1u l=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1600 1400 0 0 {name=MIGA w=2.25u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 1400 0 1 {name=MIGB w=2.25u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1220 1180 0 0 {name=MRA w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 1580 0 1 {name=MRTA w=4u l=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -580 1180 0 1 {name=MRB w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 1580 0 0 {name=MRTB w=4u l=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1040 1100 0 0 {name=MGA w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -760 1100 0 1 {name=MGB w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -920 900 0 0 {name=MGP w=2u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 80 900 0 0 {name=MGI w=1u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 1580 0 0 {name=MGD w=1u l=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 1580 0 0 {name=MGD w=4u l=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 220 1400 0 0 {name=CEN model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -980 900 0 0 {name=l47 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} -900 975 0 1 {name=l48 sig_type=std_logic lab=GX}
@@ -680,7 +693,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2220 900 0 0 {name=MPU1 w=0.5u l=20u ng=1 m=1 mod
 C {sg13g2_pr/sg13_lv_pmos.sym} 2220 1020 0 0 {name=MPU2 w=0.5u l=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2220 1140 0 0 {name=MPU3 w=0.5u l=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2220 1260 0 0 {name=MPU4 w=0.5u l=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2220 1580 0 0 {name=MPD w=2u l=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2220 1580 0 0 {name=MPD w=8u l=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2440 1500 0 0 {name=MPOR w=0.5u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2280 1020 0 1 {name=l86 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2280 1140 0 1 {name=l87 sig_type=std_logic lab=VDD}
