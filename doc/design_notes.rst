@@ -872,6 +872,53 @@ from 58.4 to 61.5 dB at ss_hot (gain bench, signoff sim). That is the
 idle gain, and it raises the idle noise of note 9.1. A clamp referred to
 a gain replica is not yet built.
 
+7.26 Cold tails in the peak detector and the demodulator
+--------------------------------------------------------
+
+The tails of both cells are IBIAS copies, so their current does not fall
+in the cold, but their source nodes do, since each sits one input
+gate-source voltage under VCM and VCM follows the core's PTAT current.
+With no signal at ss_cold the pair tails of peak_det had 1 and -8 mV of
+vds over vdsat, its follower tails MRTA and MRTB 14 mV, and the
+demodulator tails M3 and M4 11 and 14 mV (M3 then carried 8.4 uA of its
+10 uA). Under the regulated carrier the source node of peak_det fell to
+about 80 mV. Widening a tail alone does not reach 50 mV, because vdsat
+stops falling near 85 mV at -40 C in weak inversion. Every device on IB
+in peak_det now uses 2 um fingers in place of 0.5 um at the same 8 um
+length (MB0 40u, tails 24u), and the inputs are twice as wide and twice
+as long (MA1 and MB1 4u/1u, the half devices 2u/1u, the followers
+1u/1u), which lifts the source nodes by about 30 mV. In ask_demod the IB
+family uses 2 um units (M3 and M4 40u/2u) and the input pairs are
+3u/0.9u. The bias bench gives at least 73 mV in peak_det and 62 mV in
+ask_demod at the four corners. The small-signal input load per side rose
+from about 37 to 74 fF for the demodulator and from about 37 to 82 fF
+for peak_det (AC run at tt), and the gain bench gives 13.9 MHz of
+bandwidth at tt and 12.9 MHz at ss_hot.
+
+7.27 Carrier gate open with no carrier
+--------------------------------------
+
+The droop samples of note 8.7 hold the gate open from power-up, with no
+carrier at all. In an operating point with the same seeds, EN is high and
+GA or GB sits at 0.59 to 0.67 V in ss_cold samples 6, 7 and 16, against
+0.28 to 0.47 V in samples that pass. GA is a high-impedance node whose
+rest is set by the output conductance of the 0.5 um input half MA2G, so
+the current that trips the gate is 167 to 448 nA over the corners rather
+than the 0.25 uA of MIGA. A DC sweep of a current into GA, with one
+device at a time offset by its mismatch sigma, put the spread of that
+trip at 107 nA at ss_cold and 143 nA at ff_cold, led by the split between
+MA2Y and MA2G (88 nA) and the pair offset through MA1 (46 nA). The trip
+was about 1.4 sigma from zero, which fits 7 failing samples in 60. The
+longer and wider inputs of note 7.26 bring the spread to 61 and 82 nA.
+MIGA at 2.25u/8u (about 0.28 uA) puts the trip at 258 nA at ss_cold,
+245 nA at ff_cold and 438 nA at ss_hot, three or more sigma from zero. A
+3u/8u margin source tripped at 638 nA at ss_hot, and the gate then took
+4.4 us to open after a 6 dB step down in the nominal detector deck, so
+2.25u was kept. The detector deck now droops at 0.95 to 1.45 mV/us at
+ss_cold and 2.45 to 3.85 mV/us at ff_cold over 20 samples each, and at
+2.2 to 3.1 mV/us at ss_hot over 50 samples, and the gate opens after the
+step in 0.36 to 0.43 us at ss_hot (signoff sim on the schematic).
+
 8. Real-number model and threshold search
 =========================================
 

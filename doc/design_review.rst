@@ -13,9 +13,10 @@ AGC Channel Design Review
 The findings below were raised against the plan of the channel, first
 by hand calculation from the kit's model cards and then on the first
 circuit (R11 to R27). A second reading of the plan and the specification
-added three cases (S1 to S3). The review of the plan for the idle, the
-supply and the threshold search added V1 to V5, and a case it found
-without showing a failure is listed here as V6. Each row gives the failing case, its
+added three cases (S1 to S3). The review of the drawn channel added R28
+to R43, and the review of the plan for the idle, the supply and the
+threshold search added V1 to V5, with a case it found without showing a
+failure listed here as V6. Each row gives the failing case, its
 severity, the fix in the circuit, and the run that shows it. Figures
 named in the last column are in the README's results table, from the
 schematic run named there.
@@ -334,9 +335,117 @@ figures are in the README's results table.
      - medium
      - A row receives the 2 mVpp pattern at code 111 at tt.
      - pattern_top bench, ask_top_code
+   * - R28
+     - The converter's reference was an rppd divider at 0.65 VDD, so 10 mV
+       more VDD moved the chain gain by -0.7 to -2.8 dB with VCTRL held.
+     - high
+     - VZ is the gate of a replica of the reference half on the core's
+       I R, referred to VSS as VCTRL is, and the core has cascodes
+       against the supply (design notes 7.21 to 7.24).
+     - supply bench, supply_gain_shift (at most 0.25 dB at every corner);
+       make ripple, doc/records.rst
+   * - R29
+     - The idle receiver regulates on its own noise, and the idle rows
+       were judged in noise-free transients.
+     - high
+     - Open. The idle is now judged with seeded noise from .noise (V5),
+       which shows DOUT high and VPK off its no-carrier state at every
+       corner. The levers were measured by .noise (design note 9.1), and
+       none is yet in the circuit.
+     - idle_noise bench, idle_dout_low and idle_vpk_low (signoff/pending)
+   * - R30
+     - The IM3 cancellation was credited to a device that barely
+       conducts at the regulated levels.
+     - high
+     - Open, with the VGA stage's own work.
+     - im3 bench
+   * - R31
+     - The peak_det, demodulator and converter tails were 8 mV under to
+       14 mV over vdsat at ss_cold with no signal.
+     - medium
+     - The peak_det and ask_demod IB families use 2 um fingers and their
+       inputs are larger (design note 7.26), and the converter tail has
+       67 mV at ss_cold after the change of R28. The error amplifier's
+       boost switch is wider so that its sink MUI keeps its margin.
+     - bias bench, tail_margin at every corner; the VGA stage tails are
+       not in that deck
+   * - R32
+     - The burst idle was judged by a drift of two 1 us means, so a
+       climbing VCTRL or a limit cycle passed.
+     - high
+     - The judged burst starts from the DC operating point, a transient
+       operating point fails the run, the reference is a leg powered up
+       into the same burst, and the peak-to-peak of VCTRL and VPK over
+       the last 10 us of idle is a row (at most 1 mV).
+     - burst bench, burst_idle_steady; unit test with VCTRL climbing at
+       1 mV/us
+   * - R33
+     - Nine instants per bit missed a 40 ns glitch.
+     - medium
+     - Each bit is decided from every simulated point of its middle half.
+     - unit test with a 20 ns glitch between the old instants
+   * - R34
+     - Each step was watched for 25 us, so a late excursion passed.
+     - high
+     - Every step is watched for 45 us and judged over its whole window.
+     - channel bench; unit test with a step that leaves the band 26 to
+       47 us after it
+   * - R35
+     - A precharge that never fired, or a current that never crossed
+       zero, still printed a passing figure.
+     - high
+     - Those figures are not printed when their event is missing, and
+       vctrl_pre_100_mv has a row.
+     - powerup and detector benches, precharge_level_100us; unit tests
+       with a precharge that never fires and a current that never
+       crosses zero
+   * - R36
+     - loop_alive passed a range lost at one end.
+     - medium
+     - The loop bench prints each leg's settled output, and their spread
+       is a row (at most 3 dB). The crossings have not been run again.
+     - loop bench, loop_window; unit test with 200 mVpp at the gain floor
+   * - R37 to R39, R41, R42
+     - Layout symmetry, shielding and matching of the VGA stages and the
+       hpf, and the noise cost of the PMOS loads.
+     - medium to low
+     - Open, with the VGA stage's own work.
+     - none yet
+   * - R40
+     - The hpf bench loaded the filter with source followers.
+     - medium
+     - The filter drives vga_stage, loaded by a second vga_stage.
+     - hpf bench, hpf_loss at every corner
+   * - R43
+     - CI exceeded its 30-minute aim.
+     - medium
+     - The burst starts from the operating point, and the channel
+       preamble and the steps of the 20 and 200 mVpp legs start earlier.
+       The aim is not yet met (README).
+     - CI time in the README
+   * - V1
+     - The idle gain and the maximum gain are one number, so the idle
+       output noise stays near the demodulator's trip.
+     - high
+     - Open. The clamp is not yet referred to a gain replica, and the
+       new reference of R28 raised the idle gain to 61 to 65 dB (design
+       note 7.25).
+     - idle_noise bench, noise at the detector against the code-100 trip
+   * - V4
+     - A constant share in the core's current would cost the hot maximum
+       gain.
+     - medium
+     - The VGA's current stays PTAT, and the tails were resized instead
+       (R31).
+     - gain bench, max_gain at every corner; bias bench, tail_margin
+   * - V5
+     - The quiet bench has no chain, so noise placed in it tests nothing.
+     - medium
+     - A deck holds the chain, the detector filter, peak_det and ask_demod
+       at the idle VCTRL with noise shaped as the .noise input spectrum
+       from fixed seeds (ten at tt, three at every other corner), and
+       fails unless its rms is within 1 dB of the .noise integral.
+     - idle_noise bench, idle_noise_rms, and the planted half-size source
 
-The findings of the review of the drawn channel (R28 to R43) and of the
-revised plan (V1, V4 and V5) that concern the supply, the idle noise, the
-cold tails, the cancelling pair and the layout's symmetry are not yet
-answered in the circuit. They are kept in the plan's review and are the
-next circuit work.
+Rows marked open are listed in signoff/pending or are the VGA stage's
+next work.
