@@ -16,7 +16,8 @@ needs no layout of its own. The crossings run was made on commit
 a6671fe and the ramps run on commit 611b0b7, whose circuits are the
 same. The IM3 comparison ran on commit
 6b80fb4 and the a3/a1 sweep on commit d2b8593, whose circuits are those
-of a6671fe.
+of a6671fe. The ripple run of section 5 ran on later circuits, named
+there.
 
 1. Crossings
 ============
@@ -286,3 +287,49 @@ the bare stage sits at a zero crossing of a3 and the pair leaves
 -0.36 V^-2, so there it does not help. VG runs from 123 mV under the
 stage source to 666 mV over it at tt (122 mV under to 572 mV over at
 ff_cold), and VGC lies 501 mV above VG at tt and 421 mV at ff_cold.
+
+5. Pattern with supply ripple
+=============================
+
+`make ripple` runs the 2 mVpp leg of the channel bench with 10 mVpp of
+sine ripple on VDD from power-up, at 100 kHz and at 1 MHz, at tt and
+ss_hot. It records the bits received of the 32-bit pattern at code 100
+and the peak-to-peak of the output envelope over the last 20 us of steady
+carrier before the preamble. The run after the converter change used the
+circuits of commit 652fece. The run before it used those of commit
+3340add, with the converter referred to 0.65 VDD, at tt only and with the
+preamble at 80 us, so its envelope was read from 50 to 80 us.
+
+The table gives both runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, ripple
+     - Bits, before
+     - Envelope ripple before (mVpp)
+     - Bits, after
+     - Envelope ripple after (mVpp)
+   * - tt, 100 kHz
+     - 32
+     - 73.2 (22.2 %)
+     - 32
+     - 6.5 (1.9 %)
+   * - tt, 1 MHz
+     - 32
+     - 57.5 (17.4 %)
+     - 32
+     - 7.5 (2.2 %)
+   * - ss_hot, 100 kHz
+     - not run
+     - not run
+     - 32
+     - 10.9 (2.6 %)
+   * - ss_hot, 1 MHz
+     - not run
+     - not run
+     - 32
+     - 11.1 (2.7 %)
+
+Every run receives the whole pattern. The converter referred to VSS cuts
+the envelope ripple at tt by 21 dB at 100 kHz and 18 dB at 1 MHz.

@@ -103,7 +103,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -820 720 0 0 {name=MUB w=4u l=2u ng=2 m=1 model=s
 C {sg13g2_pr/sg13_lv_nmos.sym} -780 940 0 1 {name=MUL1 w=2u l=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 940 0 0 {name=MUL2 w=2u l=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -220 1020 0 0 {name=MUI w=0.5u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -220 860 0 0 {name=MUS w=6u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 860 0 0 {name=MUS w=12u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -180 600 0 1 {name=MUP w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -20 600 0 0 {name=MUPO w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -1060 1570 0 1 {name=RD1 w=0.5e-6 l=1045e-6 body=VSS model=rppd spiceprefix=X b=0 m=1}
