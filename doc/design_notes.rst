@@ -919,6 +919,22 @@ ss_cold and 2.45 to 3.85 mV/us at ff_cold over 20 samples each, and at
 2.2 to 3.1 mV/us at ss_hot over 50 samples, and the gate opens after the
 step in 0.36 to 0.43 us at ss_hot (signoff sim on the schematic).
 
+7.28 Boost sink of the error amplifier at idle
+---------------------------------------------
+
+With no carrier the upward boost is on and its switch MUS is fully on.
+The switch's gate is the comparator output, which rises no further than
+the PMOS pair's source node, so MUS's source USRC sat near 0.13 V and the
+bias bench read the sink MUI 22 mV under its vdsat at ss_hot and 14 and
+22 mV over it at ss_cold and tt. The boost current then ran about 10 %
+under its IB copy. MUS went from 1u/0.5u to 12u/0.5u, which lowers its
+gate-source voltage in weak inversion and lifts USRC. A 6u switch left
+49.8 mV at ss_hot. With 12u the bias bench reads error_amp's worst margin
+at 72 to 120 mV. The row's worst device is MUI at ss_hot (71.7 mV) and
+bias_gen's replica tail M17 at the other three corners (60.4 mV at
+ss_cold, 72.3 at ff_cold, 87.0 at tt), from signoff sim of the bias
+bench at the four corners. The detector deck at tt meets every detector row with it.
+
 8. Real-number model and threshold search
 =========================================
 
