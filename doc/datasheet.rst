@@ -709,7 +709,13 @@ estimate (AGC Channel Design Review, R3). The tails come from a
 constant-gm core referenced to rppd, so gm is set by an rppd resistor and
 gm Rd is a ratio of like resistors that holds over process and
 temperature. The core is self-biased and has a start-up circuit, whose
-start-up time is a row of section 5.
+start-up time is a row of section 5. Its current is proportional to
+temperature, which holds the hot maximum gain, so the source nodes of the
+peak detector's and the demodulator's tails fall in the cold. Those tails
+therefore use wide 2 um fingers at the same length, and every tail and
+fixed current source of bias_gen, peak_det, error_amp and ask_demod keeps
+at least 50 mV of vds over vdsat with no signal at every corner (the
+tail_margin row of section 5). The VGA stage tails are not in that bench.
 
 7.4 Gate drive
 --------------
@@ -724,11 +730,10 @@ weak-inversion converter, so that the triode overdrive grows exponentially
 with VCTRL and the chain gain in dB is close to linear in it. When the
 drive was introduced its slope in the regulation range spanned about 130
 to 460 dB/V at tt, against 40 to 450 dB/V without it (AGC Channel Design
-Review, R2). The converter compares VCTRL with a tap of an rppd divider,
-so the law rests on the thermal voltage and ratios rather than on an
-absolute threshold, but it follows the supply (section 8.7). In the CI run
-of a1127c1 the loop time constant stays between 1.2 and 7.5 us over the
-inputs and corners (section 5).
+Review, R2). The converter compares VCTRL with VZ, the gate of a replica
+of the core's reference half standing on the core's I R, so the law rests
+on the thermal voltage and ratios, and, like VCTRL, it is referred to VSS
+rather than to the supply (section 8.7).
 
 7.5 Noise cost of the PMOS loads
 --------------------------------
@@ -765,7 +770,23 @@ idle (section 8.1).
 
 ngspice devices are silent in a transient, so the transistor benches that
 judge the idle receiver (the quiet, detector and burst rows of section 5)
-run without noise. The model benches add the chain's own input-referred
+run without noise. The idle_noise bench holds the chain, the detector
+filter, peak_det and ask_demod at the idle VCTRL with no loop and drives
+the chain with noise shaped as its input-referred spectrum from .noise,
+from ten fixed seeds at tt and three at every other corner. Its transient
+rms at the chain output lies within 0.7 dB of the .noise integral at
+every corner, so the source is sized as the circuit's own noise, and the
+figures are estimates from .noise. The noise at the detector input is 77
+to 89 mVrms against a code-100 trip of 29 to 39 mV at the idle gain of 61
+to 65 dB, so DOUT is high for nearly all of every 5 us window and VPK
+rises to 118 to 228 mV, out of its no-carrier state (signoff sim of
+idle_noise at the four corners, schematic, core extracted). Both rows
+stand in signoff/pending. Design note 9.1 compares the levers by .noise:
+an idle gain of 54 to 56 dB alone leaves about 0.8 sigma, and about 4
+sigma needs a band-pass of Q near 4 at 6 MHz in the detector and
+demodulator branch as well. Neither is built yet.
+
+The model benches add the chain's own input-referred
 noise from .noise as seeded white noise, 16.1 nV/rtHz at 6 MHz at the
 VCTRL clamp at tt (19.8 at ss_hot, 16.6 at ss_cold and 12.8 nV/rtHz at
 ff_cold). With that noise the idle model settles at VCTRL 824 mV with VPK
@@ -804,13 +825,13 @@ detector and the demodulator at idle is the next piece of circuit work.
 8.2 Burst after idle
 --------------------
 
-With no carrier VCTRL climbs to its clamp. The burst bench starts a burst
-from power-up, idles for 200 us, and judges the second burst only if VCTRL
-moved less than 10 mV in the last 10 us of the idle. VCTRL reaches its
-idle steady state only 150 to 200 us after a burst at ss_hot, because a
-last step of about 20 mV waits for the hold to discharge under the upward
-boost's threshold (design note 5.9). Acquisition from idle is at most 31.2
-us in the CI run of a1127c1. CI runs no longer idle on transistors.
+With no carrier VCTRL climbs to its clamp. The burst bench starts the
+judged burst from the DC operating point with no carrier, which stands
+for a noise-free idle of any length, and fails if that operating point
+falls back to a transient. Its reference level comes from a second leg
+powered up into the same burst, and the idle row is the peak-to-peak of
+VCTRL and VPK over the last 10 us before the burst. The idle in noise is
+not that state (section 8.1).
 
 8.3 Slow supply ramps
 ---------------------
@@ -841,12 +862,11 @@ held DOUT high at code 000 on the schematic (design note 5.7), and none of
 30 samples at code 100 in the CI run of a1127c1. The search starts at 000
 and moves past a noisy code.
 
-The carrier gate can open with no carrier in a sample whose offset exceeds
-its 0.25 uA margin. The hold then droops fast during zero bits, 40 mV/us
-in one of about 120 detector samples at ff_cold (design note 7.5, a
-detector run outside CI). The droop row of section 5 judges this over 20
-samples at ff_cold and ss_hot. It stands open in signoff/pending, because
-the gate's margin is not yet mended in the circuit.
+The carrier gate opened with no carrier in 7 of 60 detector samples in
+the cold, where its trip sat about 1.4 sigma from zero. Larger detector
+inputs and a 0.28 uA margin put the trip three or more sigma from zero
+(design note 7.27), and the droop row of section 5 is met over 20 samples
+at ss_cold, ff_cold and ss_hot.
 
 8.6 Input range
 ---------------
@@ -857,38 +877,23 @@ regulation is not shown.
 8.7 Supply sensitivity
 ----------------------
 
-The gate-drive converter compares VCTRL with a tap at 0.65 VDD of an rppd
-divider (AGC Channel Design Review, R13), so the gain law follows the
-supply. With VCTRL held, 10 mV more VDD moves the chain gain by -0.7 to
--2.8 dB over the four corners, from small decks at the four corners on the
-drawn channel (Design Review of the AGC Channel Plan, section 5, R28). The
-loop corrects a slow change of the supply, but ripple above the loop
-bandwidth becomes amplitude modulation of the IF. The plan refers the
-converter to VSS, as VCTRL is (AGC Channel Architecture, section 2), and
-the circuit does not do so yet.
+The gate-drive converter was first referred to a tap at 0.65 VDD, and
+10 mV more VDD then moved the chain gain by -0.8 to -3.0 dB with VCTRL
+held. It is now referred to VSS (section 7.4), and the core has cascodes
+against the supply. The supply bench holds VCTRL at the settled points
+of 2 and 200 mVpp and reads the chain gain at 6 MHz at VDD and at
+VDD + 10 mV. The shift is at most 0.25 dB at every corner, a row of
+section 5. With 10 mVpp of ripple on VDD at 100 kHz or 1 MHz the 2 mVpp
+pattern is received 32 of 32 at tt and ss_hot, and the envelope carries
+6.5 to 11.1 mVpp of ripple, against 57 to 73 mVpp before the change at tt
+(AGC Channel Records, section 5).
 
 8.8 Review findings still open
 ------------------------------
 
-The review of the drawn channel (R28 to R43) and of the revised plan (V1,
-V4 and V5) found cases that the circuit does not yet answer: the supply
-dependence of section 8.7, the idle noise of section 8.1, the cold tails,
-the attribution of the IM3 improvement to the cancelling pair, and the
-symmetry of the stages' track plans (AGC Channel Design Review, section
-3). They are the next circuit work, and the figures of this datasheet do
-not cover them.
-
-8.9 Carrier gate in zero bits in the cold
------------------------------------------
-
-The detector bench judges the droop of VPK over four zero bits, at most
-4 mV/us over 20 mismatch samples. In the CI run of a1127c1 samples 6, 7,
-10 and 16 at ff_cold droop at 32 to 36 mV/us, because their carrier gate
-stays open with no carrier. That run judged the row at ff_cold and ss_hot
-only. The deck also runs at ss_cold for another row, and there samples 6,
-7 and 16 droop at 40 to 41 mV/us. The other samples at the three corners
-droop at 0.9 to 3.6 mV/us (design note 8.7), and the row now covers
-ss_cold too. The held peak then falls during the zeros of the data. The
-pattern rows are met on nominal devices at every corner and in three
-mismatch samples at tt, which do not include such a gate. No circuit
-change has been tried yet, and the row stands in signoff/pending.
+The review of the drawn channel (R28 to R43) and of the revised plan (V1
+to V5) found cases that the circuit does not yet answer: the idle noise
+of section 8.1 with the idle gain and the clamp behind it, the
+attribution of the IM3 improvement to the cancelling pair, the noise
+cost of the PMOS loads, and the symmetry of the stages' track plans (AGC
+Channel Design Review, section 2). They are the next circuit work.

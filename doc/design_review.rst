@@ -14,7 +14,7 @@ The findings below were raised against the plan of the channel, first
 by hand calculation from the kit's model cards and then on the first
 circuit (R11 to R27). A second reading of the plan and the specification
 added three cases (S1 to S3). The review of the drawn channel added R28
-to R43, and the review of the plan for the idle, the supply and the
+to R43 (section 4), and the review of the plan for the idle, the supply and the
 threshold search added V1 to V5, with a case it found without showing a
 failure listed here as V6. Each row gives the failing case, its
 severity, the fix in the circuit, and the run that shows it. Figures
@@ -308,33 +308,26 @@ figures are in the README's results table.
        channel as a make target, and each leg of a whole-channel bench in
        its own ngspice run.
      - CI time and the CPU time of each bench in the README
-   * - V2
-     - Idle noise keeps the detector out of its no-carrier state, so a
-       search that waits a fixed count for VCTRL and a burst judged from
-       the noise-free operating point assume a state that noise removes.
-     - high
-     - The search's wait is sized from the slowest climb of VCTRL to its
-       idle level that the model shows with the chain's noise from
-       .noise at any corner, with a margin (README). The idle in noise is
-       printed by the model and model_noise benches. The circuit still
-       regulates on its own noise at idle (design note 8.4).
-     - model bench, idle_climb_us at every corner; logic bench, climbing
-       case
-   * - V3
-     - A two-flop synchroniser samples DOUT once a clock, so noise pulses
-       of 100 ns pass as quiet in most windows.
-     - high
-     - DOUT sets the catch flop asynchronously, the catch is cleared at
-       each window's start and read through the synchroniser after the
-       window's last edge.
-     - logic bench, pulses case (50 ns pulses between clock edges), and
-       the planted fault that samples DOUT with the clock
-   * - V6
-     - Codes 110 and 111, which a search in noise chooses, receive no
-       pattern on transistors in any bench.
-     - medium
-     - A row receives the 2 mVpp pattern at code 111 at tt.
-     - pattern_top bench, ask_top_code
+
+4. Review of the drawn channel and of the revised plan
+======================================================
+
+The drawn channel, with vga_input, vga_stage and hpf extracted, was
+reviewed in three parts, and the plan revised after it was read again
+(Design Review of the AGC Channel Plan, sections 5 and 6). The table
+gives each finding with its fix and the run or row that covers it. Rows
+marked open are listed in signoff/pending or belong to the VGA stage's
+next work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - R28
      - The converter's reference was an rppd divider at 0.65 VDD, so 10 mV
        more VDD moved the chain gain by -0.7 to -2.8 dB with VCTRL held.
@@ -446,6 +439,30 @@ figures are in the README's results table.
        from fixed seeds (ten at tt, three at every other corner), and
        fails unless its rms is within 1 dB of the .noise integral.
      - idle_noise bench, idle_noise_rms, and the planted half-size source
-
-Rows marked open are listed in signoff/pending or are the VGA stage's
-next work.
+   * - V2
+     - Idle noise keeps the detector out of its no-carrier state, so a
+       search that waits a fixed count for VCTRL and a burst judged from
+       the noise-free operating point assume a state that noise removes.
+     - high
+     - The search's wait is sized from the slowest climb of VCTRL to its
+       idle level that the model shows with the chain's noise from
+       .noise at any corner, with a margin (README). The idle in noise is
+       printed by the model and model_noise benches. The circuit still
+       regulates on its own noise at idle (design note 8.4).
+     - model bench, idle_climb_us at every corner; logic bench, climbing
+       case
+   * - V3
+     - A two-flop synchroniser samples DOUT once a clock, so noise pulses
+       of 100 ns pass as quiet in most windows.
+     - high
+     - DOUT sets the catch flop asynchronously, the catch is cleared at
+       each window's start and read through the synchroniser after the
+       window's last edge.
+     - logic bench, pulses case (50 ns pulses between clock edges), and
+       the planted fault that samples DOUT with the clock
+   * - V6
+     - Codes 110 and 111, which a search in noise chooses, receive no
+       pattern on transistors in any bench.
+     - medium
+     - A row receives the 2 mVpp pattern at code 111 at tt.
+     - pattern_top bench, ask_top_code
