@@ -349,7 +349,7 @@ clamp, would shorten the idle that the burst bench needs; neither is
 built.
 
 5.10 Echoed line split by a warning
-----------------------------------
+-----------------------------------
 
 A planted-fault run of the model bench stopped at ss_cold with common-mode
 lines that did not share their VCTRL points, while the same bench had
@@ -920,7 +920,7 @@ ss_cold and 2.45 to 3.85 mV/us at ff_cold over 20 samples each, and at
 step in 0.36 to 0.43 us at ss_hot (signoff sim on the schematic).
 
 7.28 Boost sink of the error amplifier at idle
----------------------------------------------
+----------------------------------------------
 
 With no carrier the upward boost is on and its switch MUS is fully on.
 The switch's gate is the comparator output, which rises no further than
