@@ -104,10 +104,12 @@ sign-off run. CI calls it through `.ci/run`:
 
     make test
 
-`make` alone lists the targets. Four of them are records run outside CI,
+`make` alone lists the targets. Five of them are records run outside CI,
 whose results are kept in doc/records.rst with the run that made them:
 `make crossings` (the short benches at the corners outside the signed-off
 four), `make ramps` (the 2 mVpp channel on 10 us and 100 us supply ramps),
+`make ripple` (the 2 mVpp pattern with 10 mVpp of supply ripple at
+100 kHz and 1 MHz, at tt and ss_hot),
 `make a3_sweep` (one VGA stage's a3/a1 along the gate-drive law, with and
 without the cancelling pair) and `make im3_compare` (the im3 bench with
 and without the cancelling pair). `make flow` runs thr_search through the
