@@ -104,19 +104,23 @@ def peak_parameters(workdir, params, detector_transmission):
     t, vpk, out, en = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
     span = 0.5e-6
 
-    # transfer of the settled levels, then the hold's release and droop
-    measured = np.array([fit.amplitude_between(t, out, end - span, end)
-                         for _, end in decks.PEAK_LEVELS])
+    # Transfer of the settled levels with the carrier gate open, then the
+    # hold's release and droop. A level under the gate's own minimum reads
+    # the droop of a shut gate, which the model's gate law covers instead.
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    ends = [end for _, end in decks.PEAK_LEVELS
+            if fit.mean_between(t, (en > vdd / 2).astype(float), end - span, end) > 0.9]
+    if len(ends) < 4:
+        raise SystemExit("carrier gate open at fewer than four levels of the peak run")
+    measured = np.array([fit.amplitude_between(t, out, end - span, end) for end in ends])
     order = np.argsort(measured)
     levels = detector_transmission * measured[order]
-    transfer = np.array([fit.mean_between(t, vpk, end - span, end)
-                         for _, end in decks.PEAK_LEVELS])[order]
+    transfer = np.array([fit.mean_between(t, vpk, end - span, end) for end in ends])[order]
     if np.any(np.diff(transfer) <= 0) or np.any(np.diff(levels) <= 0):
         raise SystemExit("peak detector transfer not rising with amplitude")
     slope = np.gradient(transfer, levels)
-    scale = detector_transmission * float(np.interp(decks.PEAK_LEVELS[-1][0],
-                                                   [level for level, _ in decks.PEAK_LEVELS],
-                                                   measured)) / decks.PEAK_LEVELS[-1][0]
+    top, top_end = decks.PEAK_LEVELS[-1]
+    scale = detector_transmission * fit.amplitude_between(t, out, top_end - span, top_end) / top
 
     # release with a carrier: the hold falls towards zero until it meets
     # the lower peak, so the time to within a tenth of that step gives it
@@ -143,7 +147,6 @@ def peak_parameters(workdir, params, detector_transmission):
                         float(np.interp(high, levels, transfer)))
 
     # carrier gate: share of the hold that keeps it open, and how long
-    vdd = float(os.environ["SIGNOFF_VDD"])
     opened = [np.mean(en[(t >= begin) & (t < begin + decks.PEAK_GATE_SPAN)] > vdd / 2)
               for begin, _ in decks.PEAK_GATE]
     ratio = fit.gate_ratio([share for _, share in decks.PEAK_GATE], opened)

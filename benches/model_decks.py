@@ -98,7 +98,8 @@ cloadn OUTN 0 50f
 STAGE_DECK = """Block {variant}: {cell} gain and pole against VCTRL
 .include {header}
 .include {netlist}
-.option method=gear reltol=1e-4
+* the shunt keeps the converter's nodes defined where VCTRL turns it off
+.option method=gear reltol=1e-4 rshunt=1e12
 
 {bias}
 {diodes}
@@ -310,7 +311,7 @@ PEAK_SCHEDULE = [
     (0.0, 0.0),
     (4e-6, 0.05), (9e-6, 0.10), (14e-6, 0.15), (19e-6, 0.20), (24e-6, 0.30), (29e-6, 0.50),
     (34e-6, 0.0),
-    (42e-6, 0.12), (47e-6, 0.06),
+    (42e-6, 0.12), (47e-6, 0.08),
     (52e-6, 0.15),
     (53e-6, 0.09), (55e-6, 0.15),
     (58e-6, 0.06), (60e-6, 0.15),
@@ -320,11 +321,11 @@ PEAK_SCHEDULE = [
 ]
 PEAK_END = 80e-6
 # transfer: each level and the end of the window in which it has settled
-PEAK_LEVELS = [(0.05, 9e-6), (0.06, 52e-6), (0.10, 14e-6), (0.12, 47e-6), (0.15, 19e-6),
+PEAK_LEVELS = [(0.05, 9e-6), (0.08, 52e-6), (0.10, 14e-6), (0.12, 47e-6), (0.15, 19e-6),
                (0.20, 24e-6), (0.30, 29e-6), (0.50, 34e-6)]
 PEAK_OFF = (34e-6, 42e-6)
 PEAK_UP = (9e-6, 0.05, 0.10)
-PEAK_DOWN = (47e-6, 0.12, 0.06)
+PEAK_DOWN = (47e-6, 0.12, 0.08)
 PEAK_GATE = [(53e-6, 0.6), (58e-6, 0.4), (63e-6, 0.25), (68e-6, 0.15)]
 PEAK_GATE_SPAN = 2e-6
 PEAK_LAST_OFF = 73e-6
