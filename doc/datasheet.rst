@@ -357,7 +357,7 @@ The crossings of these ranges the other way round are recorded apart
 ==========
 
 The table gives every row of `signoff run signoff/agc_channel.toml` in
-the CI run of commit a1127c1 on a clean clone (doc/results_table.rst,
+the CI run of commit f7ae1f1 on a clean clone (doc/results_table.rst,
 generated from the table that signoff writes). vga_input, vga_stage and
 hpf enter every bench as their extracted layouts, and bias_gen, peak_det,
 error_amp and ask_demod as schematics. signoff calls a row of this
@@ -366,19 +366,19 @@ also judges the model. The model rows come from the real-number model
 with parameters from block runs at the same corner, and the flow rows
 from the routed layout of thr_search. Each row gives the worst figure,
 where it fell, and the least and greatest over the corners or samples.
-The row of the droop over four zero bits is missed at ff_cold, and at
-ss_cold, which that run did not judge (section 8.9). The stretch row of
-bit errors at 1 mVpp on the model is missed (section 8.1).
+The idle rows with seeded noise are missed at every corner (section 8.1),
+the precharge on the 100 us ramp never turns on at ss_hot, one detector
+sample at ff_cold droops at 4.23 mV/us, and the model bench gave no value
+at ss_hot and ss_cold in that run (README, section 2). These stand in
+signoff/pending. The stretch row of bit errors at 1 mVpp on the model is
+missed (section 8.1).
 
 .. include:: results_table.rst
 
-That run ended SIGNOFF OPEN, with the droop row as its one failing item
-and standing in signoff/pending.
-
-The channel bench of the same CI run (core extracted) also
-gives the loop time constant after each 6 dB step, the time for the error
-in dB to fall to 1/e. The table lists it in microseconds for the first and
-the second step (up then down at 2 and 20 mVpp, down then up at 200 mVpp),
+The channel bench of the CI run of f7ae1f1 (core extracted) also gives
+the loop time constant after each 6 dB step, the time for the error in dB
+to fall to 1/e. The table lists it in microseconds for the first and the
+second step (up then down at 2 and 20 mVpp, down then up at 200 mVpp),
 with the regulated output.
 
 .. list-table::
@@ -390,33 +390,35 @@ with the regulated output.
      - 200 mVpp
      - Regulated output
    * - tt
-     - 2.0 / 2.5
-     - 2.5 / 3.5
-     - 6.1 / 5.0
-     - 330 to 336 mVpp
+     - 2.1 / 2.4
+     - 2.5 / 3.1
+     - 5.7 / 5.0
+     - 343 to 349 mVpp
    * - ss_hot
-     - 4.1 / 4.9
-     - 3.0 / 4.0
-     - 7.5 / 5.5
-     - 405 to 413 mVpp
+     - 4.0 / 4.0
+     - 3.2 / 3.5
+     - 8.6 / 7.5
+     - 429 to 442 mVpp
    * - ss_cold
-     - 2.9 / 2.9
-     - 2.7 / 3.1
-     - 4.4 / 4.1
-     - 382 to 384 mVpp
+     - 2.3 / 2.5
+     - 2.8 / 3.3
+     - 4.6 / 4.2
+     - 388 to 391 mVpp
    * - ff_cold
      - 1.2 / 1.4
-     - 2.5 / 3.0
-     - 3.3 / 3.0
-     - 278 to 280 mVpp
+     - 1.9 / 2.3
+     - 3.1 / 2.9
+     - 288 to 290 mVpp
 
-The regulated level moves by 3.4 dB over the corners, while each corner
-holds its three inputs within 0.17 dB. In the same run the two-tone IM3 at
-tt, with the gain held at each leg's settled VCTRL, is -48.8, -59.3 and
--44.0 dBc at 2, 20 and 200 mVpp. With the loop closed it is -21.8, -19.2
-and -30.2 dBc. That second figure is the loop's cross-modulation and not
-the chain's distortion, because the peak detector follows the 200 kHz beat
-of the two tones and the loop moves the gain with it.
+The regulated level moves by 3.7 dB over the corners, while each corner
+holds its three inputs within 0.26 dB. The first step at 200 mVpp at
+ss_hot settles with a time constant of 8.6 us, above the plan's 2 to
+8 us, and within the 20 us settling row. In the same run the two-tone IM3
+at tt, with the gain held at each leg's settled VCTRL, is -48.0, -51.4 and
+-45.1 dBc at 2, 20 and 200 mVpp. With the loop closed it is -22.0, -18.7
+and -29.2 dBc. That second figure is the loop's cross-modulation and not
+the chain's distortion, because the peak detector follows the 200 kHz
+beat of the two tones and the loop moves the gain with it.
 
 The plots below are made from one run folder by `make plots RUN=FOLDER`
 (doc/plot_datasheet.py). Each transistor trace comes from the whole
@@ -788,11 +790,11 @@ demodulator branch as well. Neither is built yet.
 
 The model benches add the chain's own input-referred
 noise from .noise as seeded white noise, 16.1 nV/rtHz at 6 MHz at the
-VCTRL clamp at tt (19.8 at ss_hot, 16.6 at ss_cold and 12.8 nV/rtHz at
-ff_cold). With that noise the idle model settles at VCTRL 824 mV with VPK
-at 185 mV at tt, near the regulated VPK, so the loop regulates on its own
-noise. The table gives the time DOUT spends high in the last 200 us of a
-300 us idle at each code (model_noise bench, tt, CI run of a1127c1). These
+VCTRL clamp at tt (13.0 nV/rtHz at ff_cold, model bench). With that noise
+the idle model settles at VCTRL 767 mV with VPK at 190 mV at tt, near the
+regulated VPK, so the loop regulates on its own noise. The table gives
+the time DOUT spends high in the last 200 us of a 300 us idle at each
+code (model_noise bench, tt, CI run of f7ae1f1). These
 figures are estimates from the model and no row judges them.
 
 .. list-table::
@@ -806,10 +808,10 @@ figures are estimates from the model and no row judges them.
      - 111
    * - DOUT high (us of 200)
      - 200
+     - 200
      - 199.9
-     - 195.6
-     - 154.8
-     - 66.9
+     - 196.7
+     - 177.4
 
 No code is quiet, so the threshold search on the model ends at 111 with
 no_margin and no_quiet asserted. The logic bench checks the search
@@ -817,7 +819,7 @@ against its own reference, which watches DOUT in each window, and the
 chosen code 111 then receives the 2 mVpp pattern on the model. The cases
 that force DOUT high run without noise, so that only the forcing makes a
 code noisy. Because a search in noise chooses 111, the pattern at code
-111 is a row of section 5. With the same noise the model makes 61 errors
+111 is a row of section 5. With the same noise the model makes 156 errors
 in 1000 bits at 1 mVpp, so the stretch row of the specification's
 sensitivity on the model is missed. Lowering the noise that reaches the
 detector and the demodulator at idle is the next piece of circuit work.

@@ -37,31 +37,31 @@ doc/results_table.py from the table that signoff writes, and its plots
 (doc/plots) by doc/plot_datasheet.py (`make plots RUN=...`), both from
 the CI run named in them.
 
-The CI run of commit a1127c1 on a clean clone ran `make test` with an
-empty HOME. Every binding row of the specification is met at the four
-corners and over its mismatch samples, on the channel with vga_input,
-vga_stage and hpf extracted. The model agrees with the transistor chain
-within 0.62 dB at 6 MHz over the control range (ff_cold), the threshold
-search passes its bench around the model and its reset test, and its
-flow routes with no violation and positive slack at the slow and fast
-corners. The one failing item is the project's row on the droop of VPK
-over four zero bits under mismatch, which stands in signoff/pending
-(datasheet, section 8.9), and the stretch row of bit errors at 1 mVpp on
-the model is missed with 61 errors in 1000 bits (datasheet, section 8.1).
-The run ended SIGNOFF OPEN (exit 0) in 3849 s on eight cores: the spec
-group took 3129 s and the four planted faults 688 s, all four caught
-(a shorted load resistor, VPK held low, stage 5's triode gates swapped in
-vga_chain, which the model's gain error catches, and a search that
-samples DOUT with its clock). vga_input, vga_stage and hpf each ended
-SIGNOFF PASS in their own configurations, and the planted layout faults
-of vga_stage and hpf were caught. The commits after a1127c1 change the
-documents, the text of the pending list and the corners of the droop row
-(ss_cold added, whose samples that run simulated for another row but did
-not judge), and add doc/results_table.py with its tests. They also let
-the model and logic benches decide bits with the channel bench's own
-function instead of a copy of it; fed the waveforms of that CI run, it
-gives the same 61 errors in 1000 bits and 32 of 32 bits. They were not
-run through CI.
+The CI run of commit f7ae1f1 on a clean clone ran `make test` with an
+empty HOME. The channel bench meets every row at the four corners, with
+vga_input, vga_stage and hpf extracted: regulation window 0.06 to
+0.26 dB, step settling at most 13.1 us, 32 of 32 bits, 302 to 467 uA.
+The gain moves at most 0.16 dB for 10 mV of supply with VCTRL held
+(supply bench), and every tail and fixed current source of bias_gen,
+peak_det, error_amp and ask_demod keeps at least 60 mV over its vdsat
+(bias bench). The rows that run failed stand in signoff/pending with
+their figures: the idle with seeded noise from .noise (DOUT high and VPK
+out of its no-carrier state at every corner, datasheet section 8.1), the
+precharge on the 100 us ramp at ss_hot, which never turns on, and one
+detector sample at ff_cold that droops at 4.23 mV/us. The model bench
+stopped at ss_hot and ss_cold in that run, on a peak detector transfer
+read where the new carrier gate is shut and on an operating point of the
+stage decks with the converter off, so model_gain had no value there and
+the planted fault caught by it was not shown. The run ended SIGNOFF FAIL
+(exit 1) in 5159 s on eight cores: the spec group took 3556 s and the
+five planted faults 1568 s, four of them caught (a shorted load resistor,
+VPK held low, a search that samples DOUT with its clock, and the idle
+noise bench's source at half size). Commit f19da65 reads the
+transfer only where the gate is open and gives the stage decks a 1 TOhm
+shunt. signoff sim of the model bench on it gives 0.69 dB at ss_cold and
+0.77 dB at ss_hot, both under the 1.5 dB limit. It and the documents after f7ae1f1 were not
+run through CI. vga_input, vga_stage and hpf each ended SIGNOFF
+PASS in their own configurations.
 
 The table below gives, for each bench of that run, the number of ngspice
 or model runs and their wall time, read from the file times of the run
@@ -73,23 +73,29 @@ longer than the run's CPU time.
 
 | Bench | Runs | Wall time summed | Longest run |
 |---|---|---|---|
-| channel | 4 | 6467 s | 1673 s |
-| burst | 4 | 4576 s | 1541 s |
-| detector | 90 | 3722 s | 64 s |
-| model | 4 | 3564 s | 1134 s |
-| pattern | 3 | 1461 s | 508 s |
-| bias | 4 | 909 s | 244 s |
-| im3 | 1 | 701 s | 701 s |
-| logic | 1 | 682 s | 682 s |
-| pattern_top | 1 | 507 s | 507 s |
-| model_noise | 1 | 505 s | 505 s |
-| offset | 50 | 272 s | 8 s |
-| loop | 1 | 230 s | 230 s |
-| flow | 1 | 216 s | 216 s |
-| quiet | 30 | 214 s | 10 s |
-| powerup | 4 | 113 s | 34 s |
-| gain | 4 | 93 s | 32 s |
-| cmfb | 4 | 24 s | 7 s |
+| channel | 4 | 5465 s | 1431 s |
+| detector | 90 | 4080 s | 64 s |
+| model | 4 | 3800 s | 1057 s |
+| bias | 4 | 2616 s | 669 s |
+| idle_noise | 4 | 2608 s | 700 s |
+| burst | 4 | 2030 s | 537 s |
+| pattern | 3 | 1579 s | 533 s |
+| supply | 4 | 1467 s | 396 s |
+| logic | 1 | 985 s | 985 s |
+| model_noise | 1 | 977 s | 977 s |
+| im3 | 1 | 793 s | 793 s |
+| pattern_top | 1 | 526 s | 526 s |
+| quiet | 30 | 343 s | 15 s |
+| offset | 50 | 302 s | 9 s |
+| loop | 1 | 266 s | 266 s |
+| flow | 1 | 138 s | 138 s |
+| gain | 4 | 125 s | 37 s |
+| powerup | 4 | 122 s | 35 s |
+| cmfb | 4 | 29 s | 8 s |
+
+The model bench stopped early at ss_hot and ss_cold in that run, so its
+time is short of a whole run. The CPU time of each bench is not
+recorded; signoff reports only wall time.
 
 ## 3. Commands
 
@@ -182,7 +188,7 @@ model bench showed at any corner (idle_climb_us).
 
 | Parameter     | Cycles | Covers |
 |---------------|--------|--------|
-| WAIT_CYCLES   | 400    | Four times the slowest climb, 96.2 us at ss_hot (61.5 at tt, 70.2 at ss_cold, 32.1 at ff_cold; CI run of a1127c1) |
+| WAIT_CYCLES   | 400    | Four times the slowest climb of the CI run of a1127c1, 96.2 us at ss_hot. With the converter referred to VSS the climb is 77.8 us at tt and 39.6 us at ff_cold (CI run of f7ae1f1) and 82.4 us at ss_cold and 127.9 us at ss_hot (signoff sim of f19da65), so 400 cycles now cover 3.1 times the slowest (signoff/pending) |
 | SETTLE_CYCLES | 8      | DOUT settling after a code change |
 | WINDOW_CYCLES | 200    | 200 bit periods of 1 us |
 
