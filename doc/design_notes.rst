@@ -1052,6 +1052,21 @@ no run has yet shown device by device. A larger margin trades against
 the gate opening after a 6 dB step down at ff_cold (detector_gate). No
 circuit change was tried, and the row stands in signoff/pending.
 
+8.8 Model bench stopped by the new gate and converter
+-----------------------------------------------------
+
+In the CI run of f7ae1f1 the model bench gave no value at ss_hot and
+ss_cold. At ss_hot the carrier gate of design note 7.27 stays shut at
+0.05 V peak from no carrier and closes after the 0.12 to 0.06 V step, a
+share of 0.5, so those two levels read the droop of a shut gate and the
+transfer fell with amplitude. At ss_cold the stage decks' operating point
+did not converge at the lowest VCTRL points, where the converter of note
+7.21 is off and its nodes float. The transfer now takes only levels at
+which the gate stays open, the release is read on a step from 0.12 to
+0.08 V, a share that every corner holds open, and the stage decks carry
+a 1 TOhm shunt on every node. signoff sim of the model bench on f19da65
+then gives 0.77 dB at ss_hot and 0.69 dB at ss_cold.
+
 9. Idle noise and supply
 ========================
 
