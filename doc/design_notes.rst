@@ -1065,7 +1065,9 @@ did not converge at the lowest VCTRL points, where the converter of note
 which the gate stays open, the release is read on a step from 0.12 to
 0.08 V, a share that every corner holds open, and the stage decks carry
 a 1 TOhm shunt on every node. signoff sim of the model bench on f19da65
-then gives 0.77 dB at ss_hot and 0.69 dB at ss_cold.
+then gives 0.77 dB at ss_hot and 0.69 dB at ss_cold. At ss_hot the VPK
+lag is still read on the step from 0.05 to 0.10 V, where the gate opens
+during the step, so it includes the gate's opening time.
 
 9. Idle noise and supply
 ========================
