@@ -25,7 +25,7 @@ CROSSINGS := ff_hot_low,ss_cold_high,ss_bcs,ff_wcs
 SHORT     := gain cmfb bias offset quiet powerup detector loop
 COMPARE   := build/im3_compare
 
-.PHONY: help netlists gds stimuli signoff test unit logic flow plots crossings ramps ripple a3_sweep im3_compare clean
+.PHONY: help netlists gds stimuli signoff test unit logic flow plots crossings ramps ripple pattern_noise a3_sweep im3_compare clean
 
 help:  ## list the targets
 	@grep -E '^[a-z0-9_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 14
@@ -87,6 +87,12 @@ ramps: netlists gds stimuli  ## the 2 mVpp channel on 10 us and 100 us supply ra
 
 ripple: netlists gds stimuli  ## the 2 mVpp pattern with 10 mVpp supply ripple at 100 kHz and 1 MHz, tt and ss_hot
 	signoff sim $(RECORDS) ripple --corner tt,ss_hot --at fripple=100e3,1e6 -j 4 --out build/records/ripple
+
+# every process corner at both ends of the supply and temperature ranges
+NOISE_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot_high,ff_hot_low,ss_cold_high,ss_hot_high,ff_cold_low
+
+pattern_noise: netlists gds  ## the 2 mVpp pattern with seeded noise from .noise at codes 100 and 111, every corner
+	signoff sim $(RECORDS) pattern_noise --corner $(NOISE_CORNERS) -j 1 --out build/records/pattern_noise
 
 a3_sweep: netlists gds  ## one VGA stage's a3/a1 along the gate-drive law, tt and ff_cold
 	signoff sim $(RECORDS) a3_sweep --corner tt,ff_cold -j 2 --out build/records/a3_sweep

@@ -27,13 +27,13 @@ Vdd vdd 0 {supply}
 X vdd amp_{leg}_{start} dif dout vctrl 0 0 vdd channel_leg powered={powered}
 
 .option method=gear reltol=1e-3 rshunt=1e12
-.save v(dif) v(vctrl) v(x.xdut.vpk)
+.save v(dif) v(vctrl) v(x.xleg.xdut.vpk)
 
 .control
 tran 5n {end} 0 5n
 set wr_singlescale
 set wr_vecnames
-wrdata burst_{leg}_{start}.txt v(dif) v(vctrl) v(x.xdut.vpk)
+wrdata burst_{leg}_{start}.txt v(dif) v(vctrl) v(x.xleg.xdut.vpk)
 .endc
 .end
 """

@@ -16,7 +16,7 @@ import stimulus as s  # noqa: E402
 
 ONES_AVERAGED = 5
 IDLE_STILL_V  = 1e-3
-VPK           = "v(x.xdut.vpk)"
+VPK           = "v(x.xleg.xdut.vpk)"
 
 
 def figure(name, value):

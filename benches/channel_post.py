@@ -24,19 +24,20 @@ def missing(name, error):
     print(f"no figure {name}: {error}", file=sys.stderr)
 
 
-def received(time, dout, vdd, pattern=s.PATTERN, edge_s=s.EDGE_S):
+def received(time, dout, vdd, pattern=s.PATTERN, edge_s=s.EDGE_S, preamble_s=s.PREAMBLE_S):
     """Latency from the last preamble bits, and the pattern bits received.
 
-    The pattern follows the preamble, as in the stimulus, and edge_s is the
-    length of the input's keying edges. Each bit is decided from every point
-    of DOUT in the middle half of the bit.
+    The pattern follows the preamble that starts at preamble_s, as in the
+    stimulus, and edge_s is the length of the input's keying edges. Each bit
+    is decided from every point of DOUT in the middle half of the bit.
     """
     last = range(len(s.PREAMBLE) - 4, len(s.PREAMBLE))
-    edges = [s.PREAMBLE_S + k * s.BIT_S + edge_s / 2 for k in last]
+    edges = [preamble_s + k * s.BIT_S + edge_s / 2 for k in last]
     rising = s.PREAMBLE[last[0]] > s.PREAMBLE[last[0] - 1]
     latency = m.bit_latency(time, dout, vdd / 2, edges, first_rising=rising)
 
-    decided = m.decide_bits(time, dout, vdd / 2, s.PATTERN_S, s.BIT_S, len(pattern), latency)
+    pattern_s = preamble_s + len(s.PREAMBLE) * s.BIT_S
+    decided = m.decide_bits(time, dout, vdd / 2, pattern_s, s.BIT_S, len(pattern), latency)
     return latency, m.count_correct(decided, pattern)
 
 

@@ -108,9 +108,9 @@ def circuit(vdd, vctrl=None, source="vsig   sig 0 DC 0 AC 1", solver=""):
                           source=source, solver=solver)
 
 
-def source_lines(times, volts):
-    """A PWL source 'vsig' on node sig, one point a line."""
-    lines = ["vsig   sig 0 PWL("]
+def source_lines(times, volts, name="vsig", node="sig"):
+    """A PWL source on one node, one point a line."""
+    lines = [f"{name} {node} 0 PWL("]
     lines += [f"+ {t:.4e} {v:.5e}" for t, v in zip(times, volts)]
     lines.append("+ )")
     return "\n".join(lines) + "\n"

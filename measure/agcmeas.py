@@ -278,6 +278,39 @@ def decide_bits(t, dout, vth, t_first, period, count, latency):
     return decided
 
 
+def edge_margin(t, dout, vth, instants):
+    """Smallest distance from a crossing of vth by dout to a sampling
+    instant, over the crossings from half a period before the first instant
+    to half a period after the last."""
+    instants = np.asarray(instants, dtype=float)
+    if instants.size < 2 or np.any(np.diff(instants) <= 0):
+        raise ValueError("need two or more rising sampling instants")
+    half = 0.5 * (instants[1] - instants[0])
+    times, _ = _crossings(t, dout, vth)
+    inside = times[(times > instants[0] - half) & (times < instants[-1] + half)]
+    if inside.size == 0:
+        raise ValueError("dout never crosses the threshold between the instants")
+    return float(np.min(np.abs(inside[:, None] - instants[None, :])))
+
+
+def extra_edges(t, dout, vth, t_begin, t_end, expected):
+    """Crossings of vth by dout from t_begin to t_end beyond the number
+    that the keyed input makes there."""
+    if t_end <= t_begin:
+        raise ValueError("the window must end after it begins")
+    t = np.asarray(t, dtype=float)
+    if t.size < 2 or t[0] > t_begin or t[-1] < t_end:
+        raise ValueError("the record does not cover the window")
+    times, _ = _crossings(t, dout, vth)
+    return int(np.count_nonzero((times > t_begin) & (times < t_end))) - expected
+
+
+def changes(bits, before):
+    """Number of bit changes in a sequence that follows the bit before."""
+    sequence = [before] + list(bits)
+    return sum(int(a != b) for a, b in zip(sequence[:-1], sequence[1:]))
+
+
 def count_correct(decided, expected):
     """Number of positions where the decided bits equal the expected ones."""
     if len(decided) != len(expected):

@@ -41,12 +41,15 @@ def band_rms(freq, density, low, high):
     return float(np.sqrt(np.trapezoid(values ** 2, points)))
 
 
-def seeded_noise(freq, density, step, end, seed, low, high):
+def seeded_noise(freq, density, step, end, seed, low, high, interpolated=False):
     """Times and volts of noise whose one-sided density follows the
     spectrum from low to high and is zero outside it, from a fixed seed.
 
     Unit white samples at a step dt have a one-sided density of 2 dt, so
-    each bin is scaled by density / sqrt(2 dt).
+    each bin is scaled by density / sqrt(2 dt). With interpolated, each bin
+    is also divided by sinc^2(f dt), the response of the straight lines
+    that a PWL source draws between the points, so that the waveform and
+    not only its points has the density asked.
     """
     freq, density = _checked(freq, density)
     count = int(round(end / step)) + 1
@@ -55,6 +58,8 @@ def seeded_noise(freq, density, step, end, seed, low, high):
     shape = np.zeros_like(bins)
     inside = (bins >= low) & (bins <= high)
     shape[inside] = np.exp(np.interp(np.log(bins[inside]), np.log(freq), np.log(density)))
+    if interpolated:
+        shape /= np.sinc(bins * step) ** 2
     volts = np.fft.irfft(np.fft.rfft(white) * shape / np.sqrt(2 * step), count)
     return step * np.arange(count), volts
 

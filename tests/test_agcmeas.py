@@ -327,6 +327,72 @@ def test_decisions_reject_garbled_input():
         agcmeas.decide_bits(t, dout, 0.6, 2e-6, BIT, len(bits) + 2, 150e-9)
 
 
+# ------------------------------------------------------------------
+# Edge margin and noise edges
+# ------------------------------------------------------------------
+
+def sampling_instants(count, latency, t_first=2e-6):
+    return t_first + latency + BIT * (np.arange(count) + 0.5)
+
+
+@pytest.mark.parametrize("rise, fall", [(150e-9, 250e-9), (250e-9, 150e-9)])
+def test_edge_margin_of_unequal_delays(rise, fall):
+    # sampled at the rising latency, the falling edges come 100 ns late, so
+    # they lie 400 ns from the next instant in either order
+    bits = [1, 0, 1, 1, 0, 0, 1, 0]
+    t, dout, _ = data_output(bits, rise, fall)
+    instants = sampling_instants(len(bits), min(rise, fall))
+    assert agcmeas.edge_margin(t, dout, 0.6, instants) == pytest.approx(400e-9, abs=2e-9)
+
+
+def test_edge_margin_of_a_glitch_near_an_instant():
+    bits = [1, 0, 1, 1, 0, 0, 1, 0]
+    t, dout, _ = data_output(bits, 150e-9, 150e-9)
+    instants = sampling_instants(len(bits), 150e-9)
+    assert agcmeas.edge_margin(t, dout, 0.6, instants) == pytest.approx(500e-9, abs=2e-9)
+    near = (t > instants[4] + 30e-9) & (t < instants[4] + 50e-9)
+    glitched = np.where(near, 1.2 - dout, dout)
+    assert agcmeas.edge_margin(t, glitched, 0.6, instants) == pytest.approx(30e-9, abs=2e-9)
+
+
+def test_edge_margin_rejects():
+    bits = [1, 0, 1, 1]
+    t, dout, _ = data_output(bits, 150e-9, 150e-9)
+    instants = sampling_instants(len(bits), 150e-9)
+    with pytest.raises(ValueError):
+        agcmeas.edge_margin(t, np.zeros_like(t), 0.6, instants)
+    with pytest.raises(ValueError):
+        agcmeas.edge_margin(t, dout, 0.6, instants[::-1])
+    with pytest.raises(ValueError):
+        agcmeas.edge_margin(t, dout, 0.6, instants[:1])
+
+
+def test_extra_edges_counts_glitches_only():
+    bits = [1, 0, 1, 1, 0, 0, 1, 0]
+    t, dout, _ = data_output(bits, 150e-9, 150e-9)
+    begin, end = 2e-6 + 150e-9 - 0.5 * BIT, 2e-6 + 150e-9 + (len(bits) - 0.5) * BIT
+    expected = agcmeas.changes(bits, 0)
+    assert expected == 6
+    assert agcmeas.extra_edges(t, dout, 0.6, begin, end, expected) == 0
+    near = (t > 4.6e-6) & (t < 4.62e-6)
+    assert agcmeas.extra_edges(t, np.where(near, 1.2 - dout, dout), 0.6, begin, end, expected) == 2
+
+
+def test_extra_edges_rejects():
+    bits = [1, 0, 1, 1]
+    t, dout, _ = data_output(bits, 150e-9, 150e-9)
+    with pytest.raises(ValueError):
+        agcmeas.extra_edges(t, dout, 0.6, 3e-6, 2e-6, 0)
+    with pytest.raises(ValueError):
+        agcmeas.extra_edges(t, dout, 0.6, 1e-6, t[-1] + 1e-6, 0)
+
+
+def test_changes_depend_on_the_bit_before():
+    assert agcmeas.changes([1, 1, 0, 0, 1], 0) == 3
+    assert agcmeas.changes([1, 1, 0, 0, 1], 1) == 2
+    assert agcmeas.changes([], 1) == 0
+
+
 def test_count_correct():
     assert agcmeas.count_correct([1, 0, 1, 1], [1, 1, 1, 0]) == 2
     assert agcmeas.count_correct([1, 0], [1, 0]) == 2

@@ -103,3 +103,29 @@ def test_record_short_of_the_window_fails():
     keep = t < 8e-6
     with pytest.raises(ValueError):
         nc.idle_figures(t[keep], out[keep], vpk[keep], dout[keep], 1.2, 2e-6, 10e-6)
+
+
+def waveform_density(volts, step, factor, low, high, seed=11):
+    """Mean one-sided density from low to high of the straight lines
+    between the points, drawn on a grid factor times finer."""
+    fine = np.arange((volts.size - 1) * factor + 1) * step / factor
+    drawn = np.interp(fine, step * np.arange(volts.size), volts)
+    spectrum = 2 * np.abs(np.fft.rfft(drawn)) ** 2 * (step / factor) / drawn.size
+    bins = np.fft.rfftfreq(drawn.size, step / factor)
+    return np.sqrt(spectrum[(bins > low) & (bins < high)].mean())
+
+
+def test_interpolated_noise_holds_its_density_between_the_points():
+    # at 5 ns the lines between the points keep sinc^2 of the density,
+    # 0.90 at 36 MHz and 0.81 at 50 MHz; the interpolated source keeps
+    # 20 nV/rtHz there
+    flat = np.full(FREQ.size, 20e-9)
+    step, end = 5e-9, 100e-6
+    _, plain = nc.seeded_noise(FREQ, flat, step, end, 5, 1e5, 1e8)
+    _, held = nc.seeded_noise(FREQ, flat, step, end, 5, 1e5, 1e8, interpolated=True)
+    assert waveform_density(held, step, 8, 30e6, 60e6) == pytest.approx(20e-9, rel=0.06)
+    assert waveform_density(plain, step, 8, 30e6, 60e6) < 0.87 * 20e-9
+    # below 10 MHz the two agree
+    assert waveform_density(held, step, 8, 1e6, 8e6) == pytest.approx(20e-9, rel=0.06)
+    assert waveform_density(plain, step, 8, 1e6, 8e6) == pytest.approx(20e-9, rel=0.06)
+
