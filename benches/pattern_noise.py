@@ -21,6 +21,8 @@ from measure import agcmeas as m  # noqa: E402
 import channel_post          # noqa: E402
 import idle_noise            # noqa: E402
 import legs                  # noqa: E402
+import model                 # noqa: E402
+import model_decks as decks  # noqa: E402
 import noise_check as nc     # noqa: E402
 import stimulus as s         # noqa: E402
 import supply                # noqa: E402
@@ -135,13 +137,25 @@ def main():
         print(f"clean_margin_code{code}_ns = {1e9 * figures['margin']:.6g}")
         print(f"latency_code{code}_ns = {1e9 * latency[code]:.6g}")
 
-    # input-referred spectrum at that VCTRL, Sparse, as KLU breaks .noise
+    # input-referred spectrum at that VCTRL, Sparse, as KLU breaks .noise,
+    # and the demodulator's trips
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    with open(netlist) as handle:
+        probe = decks.demod_probe(model.subckt(handle.read(), "ask_demod"))
+    with open(os.path.join(workdir, "demod_probe.spice"), "w") as handle:
+        handle.write("\n".join(probe) + "\n")
     legs.run({"pattern_noise": idle_noise.NOISE_DECK.format(
-        circuit=idle_noise.circuit(vdd, vctrl, solver=" sparse"),
-        low=idle_noise.BAND_LOW / 1.1, high=idle_noise.BAND_HIGH * 1.1)})
+                  circuit=idle_noise.circuit(vdd, vctrl, solver=" sparse"),
+                  low=idle_noise.BAND_LOW / 1.1, high=idle_noise.BAND_HIGH * 1.1),
+              "demod": decks.demod_deck(vdd, header, netlist)})
+    params = os.path.join(workdir, "params")
+    os.makedirs(params, exist_ok=True)
+    trips = model.demod_parameters(workdir, params, vdd)["thresholds_mv"]
     spectrum = np.loadtxt(os.path.join(workdir, "noise_out.txt"))
     freq, density, out_density = spectrum[:, 0], spectrum[:, 1], spectrum[:, 2]
+    detector = np.loadtxt(os.path.join(workdir, "noise_det.txt"))
     band = (idle_noise.BAND_LOW, idle_noise.BAND_HIGH)
+    det_rms = nc.band_rms(detector[:, 0], detector[:, 1], *band)
 
     # one run a seed and code, and the idle check, all started together
     runs = {}
@@ -176,6 +190,8 @@ def main():
             results.append(figures)
             print(f"code {code} seed {seed}: {figures['correct']} bits, nearest edge "
                   f"{1e9 * figures['margin']:.4g} ns, {figures['extra']} noise edges")
+        print(f"trip_code{code}_mv = {trips[code]:.6g}")
+        print(f"trip_sigma_code{code} = {1e-3 * trips[code] / det_rms:.6g}")
         print(f"errors_code{code} = {max(len(PATTERN) - r['correct'] for r in results)}")
         print(f"margin_code{code}_ns = {1e9 * min(r['margin'] for r in results):.6g}")
         print(f"extra_edges_code{code} = {max(r['extra'] for r in results)}")
@@ -184,6 +200,7 @@ def main():
     print(f"level_mvpp = {1e3 * level:.6g}")
     print(f"noise_nv = {1e9 * nc.density_at(freq, density, s.CARRIER_HZ):.6g}")
     print(f"noise_out_mvrms = {1e3 * out_rms:.6g}")
+    print(f"noise_det_mvrms = {1e3 * det_rms:.6g}")
     print(f"rms_error_db = {nc.db(check['out_rms'] / out_rms):.6g}")
     print(f"seeds = {len(SEEDS)}")
 
