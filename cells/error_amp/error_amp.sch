@@ -49,12 +49,13 @@ T {comparator load,
 area for offset} -810 985 0 1 0.2 0.2 {}
 T {comparator load,
 area for offset} -470 985 0 0 0.2 0.2 {}
+T {boost switch below the
+current source, narrow, so
+its leakage at 85 C stays
+a few nA} -190 1065 0 0 0.2 0.2 {}
 T {boost current 0.25 uA,
 slow enough to limit
-idle windup} -190 1065 0 0 0.2 0.2 {}
-T {boost switch, wide so that
-its source leaves MUI
-out of triode} -190 905 0 0 0.2 0.2 {}
+idle windup} -190 905 0 0 0.2 0.2 {}
 T {boost mirror} -210 645 0 1 0.2 0.2 {}
 T {boost source, 0.25 uA
 or 25 mV/us} 30 645 0 0 0.2 0.2 {}
@@ -102,8 +103,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -460 720 0 1 {name=MUA w=4u l=2u ng=2 m=1 model=s
 C {sg13g2_pr/sg13_lv_pmos.sym} -820 720 0 0 {name=MUB w=4u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -780 940 0 1 {name=MUL1 w=2u l=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 940 0 0 {name=MUL2 w=2u l=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -220 1020 0 0 {name=MUI w=0.5u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -220 860 0 0 {name=MUS w=12u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 1020 0 0 {name=MUS w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -220 860 0 0 {name=MUI w=0.5u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -180 600 0 1 {name=MUP w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -20 600 0 0 {name=MUPO w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -1060 1570 0 1 {name=RD1 w=0.5e-6 l=1045e-6 body=VSS model=rppd spiceprefix=X b=0 m=1}
@@ -140,7 +141,7 @@ C {lab_pin.sym} -760 860 0 1 {name=l21 sig_type=std_logic lab=UDIO}
 C {lab_pin.sym} -400 820 0 1 {name=l22 sig_type=std_logic lab=UOUT}
 C {lab_pin.sym} -120 860 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -240 940 0 0 {name=l24 sig_type=std_logic lab=USRC}
-C {lab_pin.sym} -300 1020 0 0 {name=l25 sig_type=std_logic lab=IB}
+C {lab_pin.sym} -300 860 0 0 {name=l25 sig_type=std_logic lab=IB}
 C {lab_pin.sym} -160 700 0 1 {name=l26 sig_type=std_logic lab=BSTP}
 C {lab_pin.sym} 0 700 0 1 {name=l27 sig_type=std_logic lab=VCTRL}
 C {lab_pin.sym} -1060 1480 0 1 {name=l28 sig_type=std_logic lab=VPK}
@@ -267,13 +268,14 @@ N -480 970 -480 1160 {lab=VSS}
 N -480 750 -480 860 {lab=UOUT}
 N -480 860 -480 910 {lab=UOUT}
 N -480 860 -400 860 {lab=UOUT}
-N -400 860 -240 860 {lab=UOUT}
+N -400 860 -400 1020 {lab=UOUT}
+N -400 1020 -240 1020 {lab=UOUT}
 N -400 860 -400 820 {lab=UOUT}
 N -200 860 -120 860 {lab=VSS}
 N -200 890 -200 940 {lab=USRC}
 N -200 940 -200 990 {lab=USRC}
 N -200 940 -240 940 {lab=USRC}
-N -300 1020 -240 1020 {lab=IB}
+N -300 860 -240 860 {lab=IB}
 N -200 1020 -200 1050 {lab=VSS}
 N -200 1050 -200 1160 {lab=VSS}
 N -200 600 -200 570 {lab=VDD}
