@@ -92,7 +92,7 @@ ripple: netlists gds stimuli  ## the 2 mVpp pattern with 10 mVpp supply ripple a
 NOISE_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot_high,ff_hot_low,ss_cold_high,ss_hot_high,ff_cold_low
 
 pattern_noise: netlists gds  ## the 2 mVpp pattern with seeded noise from .noise at codes 100 and 111, every corner
-	signoff sim $(RECORDS) pattern_noise --corner $(NOISE_CORNERS) -j 1 --out build/records/pattern_noise
+	signoff sim $(RECORDS) pattern_noise --corner $(NOISE_CORNERS) -j 2 --out build/records/pattern_noise
 
 a3_sweep: netlists gds  ## one VGA stage's a3/a1 along the gate-drive law, tt and ff_cold
 	signoff sim $(RECORDS) a3_sweep --corner tt,ff_cold -j 2 --out build/records/a3_sweep
