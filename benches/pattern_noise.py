@@ -102,11 +102,13 @@ def judged(data, vdd, latency):
     t, dout = data["time"], data["v(dout)"]
     decided = m.decide_bits(t, dout, vdd / 2, PATTERN_S, s.BIT_S, len(PATTERN), latency)
     instants = PATTERN_S + latency + s.BIT_S * (np.arange(len(PATTERN)) + 0.5)
+    # each bit's own edge, early or late by its direction, lies within
+    # half a bit of its start
     expected = m.changes(PATTERN, s.PREAMBLE[-1])
+    begin = PATTERN_S + latency - 0.5 * s.BIT_S
     return {"correct": m.count_correct(decided, PATTERN),
             "margin": m.edge_margin(t, dout, vdd / 2, instants),
-            "extra": m.extra_edges(t, dout, vdd / 2, PATTERN_S + latency,
-                                   PATTERN_S + latency + len(PATTERN) * s.BIT_S, expected)}
+            "extra": m.extra_edges(t, dout, vdd / 2, begin, begin + len(PATTERN) * s.BIT_S, expected)}
 
 
 def main():
