@@ -72,13 +72,13 @@ T {drives one standard-cell
 gate and C2} 2420 -200 0 0 0.2 0.2 {}
 T {drives one standard-cell
 gate and C2} 2420 130 0 0 0.2 0.2 {}
-T {Cp, about 2 pF, averages the
+T {Cp, about 1 pF, averages the
 rectified noise of a zero bit;
-latency about 200 ns} 1915 250 0 0 0.2 0.2 {}
+latency about 100 ns} 1915 250 0 0 0.2 0.2 {}
 T {100 kOhm, slows the kick
-to about 60 ns so the loop
+to about 30 ns so the loop
 through C2 stays tame} 2530 -70 0 0 0.2 0.2 {}
-T {about 0.6 pF, kicks CP
+T {about 0.3 pF, kicks CP
 past the trip so carrier
 ripple cannot glitch DOUT} 2530 40 0 0 0.2 0.2 {}
 C {iopin.sym} -1100 -400 0 1 {name=p1 lab=VDD}
@@ -119,8 +119,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2130 80 0 0 {name=M22 w=0.5u l=0.5u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_pmos.sym} 2380 -250 0 0 {name=M23 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 2320 300 0 0 {name=CN1 model=cparasitic C=5f spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2380 80 0 0 {name=M24 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1900 200 0 0 {name=C1 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2500 60 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 200 0 0 {name=C1 model=cap_cmim w=25.5e-6 l=25.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2500 60 0 0 {name=C2 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2500 -50 0 0 {name=RK w=0.5e-6 l=200e-6 body=VSS model=rppd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -780 -180 0 0 {name=l1 sig_type=std_logic lab=DA2}
 C {lab_pin.sym} -300 -210 0 1 {name=l2 sig_type=std_logic lab=DA1}
