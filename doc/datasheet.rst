@@ -173,9 +173,12 @@ current on an integrating capacitor. A slicer of two inverters drives
 DOUT, which is high on a carrier. The sink is a fixed unit of two plus
 binary-weighted units of one, two and four switched by C0, C1 and C2, so a
 higher code raises the threshold. The default code is 100. At code 100 the
-slicer trips at about 40 mV of differential input either side of its
-centre, and the centre has a sigma of 4.4 mV over mismatch (design note
-7.16, a DC sweep on the schematic).
+slicer trips at 28.6 to 39.2 mV of differential input either side of its
+centre over the four corners (34.1 mV at tt), and at code 111 at 42.1 to
+56.9 mV (49.8 mV at tt). These come from a DC sweep of the differential
+input on ask_demod biased by bias_gen, schematic, in the model bench of
+the CI run of commit 4595208. Code 111 is the code for reception in the
+chain's own noise (section 8.9).
 
 2.5 Threshold search
 --------------------
@@ -231,9 +234,10 @@ The table gives the ports and parameters.
      - No code was quiet. The code is 111.
    * - WAIT_CYCLES
      - parameter
-     - 400 clock cycles of waiting after start. At 1 MHz this is four
+     - 400 clock cycles of waiting after start. At 1 MHz this is 2.0
        times the slowest climb of VCTRL to its idle level in noise that
-       the model shows, 96.2 us at ss_hot (section 6). The logic bench
+       the model shows, 201.9 us at ss_hot (section 6), short of the four
+       times that it was sized for (signoff/pending). The logic bench
        checks that VCTRL lies within 10 mV of its level at the end of the
        search when the first window opens.
    * - SETTLE_CYCLES
@@ -357,7 +361,7 @@ The crossings of these ranges the other way round are recorded apart
 ==========
 
 The table gives every row of `signoff run signoff/agc_channel.toml` in
-the CI run of commit f7ae1f1 on a clean clone (doc/results_table.rst,
+the CI run of commit 4595208 on a clean clone (doc/results_table.rst,
 generated from the table that signoff writes). vga_input, vga_stage and
 hpf enter every bench as their extracted layouts, and bias_gen, peak_det,
 error_amp and ask_demod as schematics. signoff calls a row of this
@@ -367,15 +371,14 @@ with parameters from block runs at the same corner, and the flow rows
 from the routed layout of thr_search. Each row gives the worst figure,
 where it fell, and the least and greatest over the corners or samples.
 The idle rows with seeded noise are missed at every corner (section 8.1),
-the precharge on the 100 us ramp never turns on at ss_hot, one detector
-sample at ff_cold droops at 4.23 mV/us, and the model bench gave no value
-at ss_hot and ss_cold in that run (README, section 2). These stand in
+the precharge on the 100 us ramp never turns on at ss_hot, and one
+detector sample at ff_cold droops at 4.23 mV/us. These stand in
 signoff/pending. The stretch row of bit errors at 1 mVpp on the model is
 missed (section 8.1).
 
 .. include:: results_table.rst
 
-The channel bench of the CI run of f7ae1f1 (core extracted) also gives
+The channel bench of the CI run of 4595208 (core extracted) also gives
 the loop time constant after each 6 dB step, the time for the error in dB
 to fall to 1/e. The table lists it in microseconds for the first and the
 second step (up then down at 2 and 20 mVpp, down then up at 200 mVpp),
@@ -390,15 +393,15 @@ with the regulated output.
      - 200 mVpp
      - Regulated output
    * - tt
-     - 2.1 / 2.4
-     - 2.5 / 3.1
-     - 5.7 / 5.0
-     - 343 to 349 mVpp
+     - 2.1 / 2.5
+     - 2.4 / 3.3
+     - 5.9 / 4.9
+     - 335 to 341 mVpp
    * - ss_hot
-     - 4.0 / 4.0
-     - 3.2 / 3.5
-     - 8.6 / 7.5
-     - 429 to 442 mVpp
+     - 3.6 / 4.4
+     - 2.9 / 4.1
+     - 10.0 / 7.1
+     - 398 to 411 mVpp
    * - ss_cold
      - 2.3 / 2.5
      - 2.8 / 3.3
@@ -408,15 +411,22 @@ with the regulated output.
      - 1.2 / 1.4
      - 1.9 / 2.3
      - 3.1 / 2.9
-     - 288 to 290 mVpp
+     - 287 to 289 mVpp
 
-The regulated level moves by 3.7 dB over the corners, while each corner
-holds its three inputs within 0.26 dB. The first step at 200 mVpp at
-ss_hot settles with a time constant of 8.6 us, above the plan's 2 to
-8 us, and within the 20 us settling row. In the same run the two-tone IM3
-at tt, with the gain held at each leg's settled VCTRL, is -48.0, -51.4 and
--45.1 dBc at 2, 20 and 200 mVpp. With the loop closed it is -22.0, -18.7
-and -29.2 dBc. That second figure is the loop's cross-modulation and not
+The regulated level moves by 3.1 dB over the four signed-off corners,
+while each corner holds its three inputs within 0.27 dB. The channel
+bench has not run at the crossings of supply and temperature. The record
+of the pattern in noise (section 8.9), at 2 mVpp only, regulates at
+342.0 mVpp at ff, 1.32 V, 85 C, 435.2 mVpp at ff, 1.08 V, 85 C and
+336.5 mVpp at ff, 1.08 V, -40 C, against 287.4 to 396.9 mVpp at the four
+signed-off corners in the same record, 3.6 dB in all. It has not run at
+ss, 1.32 V, -40 C or ss, 1.32 V, 85 C.
+The first step at 200 mVpp at
+ss_hot settles with a time constant of 10.0 us, above the plan's 2 to
+8 us, and within the 20 us settling row (15.3 us). In the same run the two-tone IM3
+at tt, with the gain held at each leg's settled VCTRL, is -48.2, -51.6 and
+-45.4 dBc at 2, 20 and 200 mVpp. With the loop closed it is -21.9, -18.8
+and -29.5 dBc. That second figure is the loop's cross-modulation and not
 the chain's distortion, because the peak detector follows the 200 kHz
 beat of the two tones and the loop moves the gain with it.
 
@@ -429,14 +439,14 @@ channel with the core extracted.
 
    Settled output against input (channel bench, mean envelope over the
    5 us before the first step, filled markers) and the same on the model
-   (model bench, 55 to 60 us, open markers). CI run of a1127c1.
+   (model bench, 55 to 60 us, open markers). CI run of 4595208.
 
 .. figure:: plots/steps.png
    :width: 80 %
 
    Envelope after each 6 dB step at tt, in dB against the level before
    that step, with the 1 dB band. Each trace is cut at the neighbouring
-   event. Channel bench, core extracted. CI run of a1127c1.
+   event. Channel bench, core extracted. CI run of 4595208.
 
 .. figure:: plots/pattern.png
    :width: 80 %
@@ -444,14 +454,14 @@ channel with the core extracted.
    Preamble and 32-bit pattern at 2 mVpp, code 100, at tt (pattern bench,
    core extracted). The bench runs only mismatch samples, so the plot shows
    the first one. The dotted line marks the start of the pattern, and the
-   grey trace the keying of the input. CI run of a1127c1.
+   grey trace the keying of the input. CI run of 4595208.
 
 .. figure:: plots/im3.png
    :width: 80 %
 
    Two-tone IM3 at 5.9 and 6.1 MHz at tt, with the gain held and with the
    loop closed, against the stretch limit (im3 bench, core extracted).
-   CI run of a1127c1.
+   CI run of 4595208.
 
 6. Real-number model
 ====================
@@ -469,7 +479,7 @@ comparison is the set of points at which the transistor chain has at least
 -5 dB of gain, the bottom of the budgeted range.
 
 The table compares the model with the transistors in the CI run of
-a1127c1. The model's level and VCTRL are read over the 5 us before the
+4595208. The model's level and VCTRL are read over the 5 us before the
 first step of its own legs (model bench), and the transistor figures
 come from the channel bench of the same run. The gain error is the
 model_gain row, the worst over the control range.
@@ -484,32 +494,32 @@ model_gain row, the worst over the control range.
      - Model VCTRL at 2 / 20 / 200 mVpp (mV)
      - Idle climb (us)
    * - tt
-     - 0.51
+     - 0.60
+     - 340 to 345
      - 335 to 341
-     - 330 to 336
-     - 722 / 668 / 564
-     - 61.5
+     - 634 / 579 / 480
+     - 71.7
    * - ss_hot
-     - 0.57
-     - 410 to 417
-     - 405 to 413
-     - 647 / 578 / 497
-     - 96.2
+     - 0.77
+     - 403 to 410
+     - 398 to 411
+     - 685 / 620 / 520
+     - 201.9
    * - ss_cold
-     - 0.47
+     - 0.69
+     - 393 to 398
      - 388 to 391
-     - 382 to 384
-     - 695 / 640 / 570
-     - 70.2
+     - 759 / 708 / 630
+     - 82.4
    * - ff_cold
-     - 0.62
-     - 282 to 286
-     - 278 to 280
-     - 814 / 760 / 664
-     - 32.1
+     - 0.70
+     - 291 to 295
+     - 287 to 289
+     - 602 / 556 / 473
+     - 36.3
 
-At tt the channel bench settles its VCTRL at 721, 668 and 561 mV. The
-model settles every 6 dB step within 11.3 us over the four corners. The
+At tt the channel bench settles its VCTRL at 633, 579 and 477 mV. The
+model settles every 6 dB step within 15.0 us over the four corners. The
 idle climb is the time for VCTRL to come within 10 mV of its idle level,
 with the chain's noise from .noise at the model's input, after a 200 mVpp
 carrier stops. It sizes the threshold search's wait (section 2.5).
@@ -625,7 +635,7 @@ transistor chain at the VCTRL clamp, input-referred at 6 MHz.
 
    Chain gain at 6 MHz against VCTRL, transistor chain (core extracted,
    solid) and model (dashed), at the VCTRL points that no fit used (model
-   bench). The dotted line marks the bottom of the compared range. CI run of a1127c1.
+   bench). The dotted line marks the bottom of the compared range. CI run of 4595208.
 
 7. Changes from the 1.8 V design
 ================================
@@ -640,7 +650,7 @@ a differential pair with the resistors R1 and R2, which also sense the
 common mode, sets the gain with a triode between the sources, and cancels
 IM3 with a second triode pair. The table compares the two designs. The
 reference's figures are from its section 4, and the channel's from the CI
-run of a1127c1.
+run of 4595208.
 
 .. list-table::
    :header-rows: 1
@@ -663,16 +673,18 @@ run of a1127c1.
      - Gain in dB close to linear in VCTRL
    * - Gain
      - -20 to 60 dB
-     - 58.16 to 66.86 dB at the top, over the corners
+     - 60.17 to 64.58 dB at the top, over the corners
    * - Bandwidth
      - 11 MHz
-     - 13.81 to 16.14 MHz at maximum gain
+     - 12.67 to 14.82 MHz at maximum gain
    * - Current
      - 730 uA for the IF stage
-     - 442.9 uA at tt
+     - 437.9 uA at tt
    * - Smallest input
      - 0.7 mVpp demodulated
-     - 2 mVpp received without error at every corner
+     - 2 mVpp received without error at every corner without noise;
+       in the chain's own noise it misses bits at ff_cold and at
+       ff, 1.08 V, -40 C (section 8.9)
 
 7.1 Load
 --------
@@ -779,10 +791,10 @@ from ten fixed seeds at tt and three at every other corner. Its transient
 rms at the chain output lies within 0.7 dB of the .noise integral at
 every corner, so the source is sized as the circuit's own noise, and the
 figures are estimates from .noise. The noise at the detector input is 77
-to 89 mVrms against a code-100 trip of 29 to 39 mV at the idle gain of 61
-to 65 dB, so DOUT is high for nearly all of every 5 us window and VPK
-rises to 118 to 228 mV, out of its no-carrier state (signoff sim of
-idle_noise at the four corners, schematic, core extracted). Both rows
+to 89 mVrms against a code-100 trip of 29 to 39 mV at the idle gain of 60
+to 65 dB, so DOUT is high for all of every 5 us window and VPK
+rises to 118 to 229 mV, out of its no-carrier state (idle_noise bench in
+the CI run of 4595208, schematic, core extracted). Both rows
 stand in signoff/pending. Design note 9.1 compares the levers by .noise:
 an idle gain of 54 to 56 dB alone leaves about 0.8 sigma, and about 4
 sigma needs a band-pass of Q near 4 at 6 MHz in the detector and
@@ -791,27 +803,23 @@ demodulator branch as well. Neither is built yet.
 The model benches add the chain's own input-referred
 noise from .noise as seeded white noise, 16.1 nV/rtHz at 6 MHz at the
 VCTRL clamp at tt (13.0 nV/rtHz at ff_cold, model bench). With that noise
-the idle model settles at VCTRL 767 mV with VPK at 190 mV at tt, near the
+the idle model settles at VCTRL 747 mV with VPK at 187 mV at tt, near the
 regulated VPK, so the loop regulates on its own noise. The table gives
 the time DOUT spends high in the last 200 us of a 300 us idle at each
-code (model_noise bench, tt, CI run of f7ae1f1). These
+code (model_noise bench, tt, CI run of 4595208). These
 figures are estimates from the model and no row judges them.
 
 .. list-table::
    :header-rows: 1
 
    * - Code
-     - 000 to 011
-     - 100
-     - 101
+     - 000 to 101
      - 110
      - 111
    * - DOUT high (us of 200)
      - 200
-     - 200
-     - 199.9
-     - 196.7
-     - 177.4
+     - 199.7
+     - 169.9
 
 No code is quiet, so the threshold search on the model ends at 111 with
 no_margin and no_quiet asserted. The logic bench checks the search
@@ -819,7 +827,7 @@ against its own reference, which watches DOUT in each window, and the
 chosen code 111 then receives the 2 mVpp pattern on the model. The cases
 that force DOUT high run without noise, so that only the forcing makes a
 code noisy. Because a search in noise chooses 111, the pattern at code
-111 is a row of section 5. With the same noise the model makes 156 errors
+111 is a row of section 5. With the same noise the model makes 230 errors
 in 1000 bits at 1 mVpp, so the stretch row of the specification's
 sensitivity on the model is missed. Lowering the noise that reaches the
 detector and the demodulator at idle is the next piece of circuit work.
@@ -854,14 +862,17 @@ On commit a6671fe, on nominal devices, every figure that the run judged
 met its limit, and maximum gain at ss_bcs kept the least margin, 56.03 dB
 against 54 dB (AGC Channel Records, section 1). The whole channel bench
 does not run at the crossings. It ran once at ff_hot_low, before the
-present peak detector, and regulated within a 1.25 dB window.
+present peak detector, and regulated within a 1.25 dB window. The record
+of the pattern in noise runs the whole channel at 2 mVpp at ff, 1.32 V,
+85 C, ff, 1.08 V, 85 C and ff, 1.08 V, -40 C on commit 4595208 (sections
+5 and 8.9).
 
 8.5 Mismatch
 ------------
 
 Code 000 is not quiet under mismatch. With no input, 5 of 24 samples at tt
 held DOUT high at code 000 on the schematic (design note 5.7), and none of
-30 samples at code 100 in the CI run of a1127c1. The search starts at 000
+30 samples at code 100 in the CI run of 4595208. The search starts at 000
 and moves past a noisy code.
 
 The carrier gate opened with no carrier in 7 of 60 detector samples in
@@ -899,3 +910,31 @@ of section 8.1 with the idle gain and the clamp behind it, the
 attribution of the IM3 improvement to the cancelling pair, the noise
 cost of the PMOS loads, and the symmetry of the stages' track plans (AGC
 Channel Design Review, section 2). They are the next circuit work.
+
+8.9 Pattern in the chain's own noise
+------------------------------------
+
+The pattern rows of section 5 run without noise. `make pattern_noise`
+runs the whole channel, core extracted, receiving the 2 mVpp pattern with
+the chain's own noise added to the source: seeded noise shaped as the
+input-referred spectrum from .noise (devices and both source resistors)
+at the VCTRL where 2 mVpp settles, four seeds at each of codes 100 and
+111. The figures are estimates from .noise, and they leave out the
+detector's and the slicer's own noise (AGC Channel Records, section 6,
+commit 4595208). At the regulated level the chain's noise is 25 to 35
+nV/rtHz at 6 MHz, 15 to 28 mVrms at the demodulator input.
+
+Code 111 is the code for reception in noise. It receives 32 of 32 bits in
+every seed at tt, ss_hot and ss_cold, and at the crossings ff, 1.32 V,
+85 C and ff, 1.08 V, 85 C, with at least 307 ns between a DOUT edge and a
+sampling instant. At ff_cold it misses 2 bits in the worst seed, and at
+ff, 1.08 V, -40 C 1 bit. In a run of zeros the noise opens the carrier
+gate and the loop raises the gain by about 10 dB (design note 10.3), so
+DOUT straddles its threshold in the fourth zero, or a one after zeros
+arrives too small and rises late. The pattern therefore fails in noise
+at ff_cold and at ff, 1.08 V, -40 C, and the row pattern_noise_code7
+stands in signoff/pending. Code 100, the default, misses 2 to 6 bits in
+the worst seed at every corner run,
+because its sink lies close to the current that the noise alone pulls
+from the rectifier (design note 10.2). ss, 1.32 V, -40 C and ss, 1.32 V,
+85 C were not run.

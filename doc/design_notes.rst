@@ -934,6 +934,7 @@ at 72 to 120 mV. The row's worst device is MUI at ss_hot (71.7 mV) and
 bias_gen's replica tail M17 at the other three corners (60.4 mV at
 ss_cold, 72.3 at ff_cold, 87.0 at tt), from signoff sim of the bias
 bench at the four corners. The detector deck at tt meets every detector row with it.
+The switch has since moved below MUI (note 10.1).
 
 8. Real-number model and threshold search
 =========================================
@@ -1138,3 +1139,138 @@ With 10 mVpp on VDD and the converter still referred to 0.65 VDD, the
 regulated output carries 73.2 mVpp (22 %) of ripple at 100 kHz and
 57.5 mVpp (17 %) at 1 MHz (make ripple at tt, before the converter was
 changed).
+
+10. Pattern in the chain's own noise
+====================================
+
+The pattern_noise record (make pattern_noise, AGC Channel Records,
+section 6) runs the whole channel, core extracted, receiving the 2 mVpp
+pattern with seeded noise shaped as the .noise input spectrum at the
+VCTRL where 2 mVpp settles. Its figures are estimates from .noise.
+
+10.1 Boost switch leakage at ff, 1.32 V, 85 C
+---------------------------------------------
+
+At ff, 1.32 V, 85 C the channel regulated at 683 mVpp with VPK near
+310 mV against VREF at 185 mV, and with noise it made 5 errors at code
+111 and 12 at code 100 in the worst of four seeds (pattern_noise at
+ff_hot_high on the circuit of c7d202c). Scratch operating points of
+bias_gen and error_amp with VCTRL held at 0.59 V and VPK swept found
+the error amplifier's null at VPK = 315 mV at that corner, against
+194 mV at tt. The upward boost switch MUS, 12u/0.5u above its current
+source MUI, leaked 87 nA into the boost mirror with its gate 22 mV under
+its source, and MUPO passed it to VCTRL, while the OTA's own output
+spans only about 70 nA either way. The leak was 3.6 nA at tt and 9 nA at
+ss_hot. A longer switch (12u/1u) still leaked 82 nA, and a fixed keeper
+on BSTP took a third of the boost current. The switch now sits below
+MUI, 0.5u/0.5u, with its gate on the comparator's full swing and its
+source at VSS. It leaks 3.8 nA at that corner, the boost current is 293
+nA at tt (280 before), and MUI's drain sits at BSTP, far from triode.
+pattern_noise at ff_hot_high then regulates at 342 mVpp with VPK at 183
+to 186 mV before the preamble, and makes 1 error at code 111 and 2 at
+code 100, all in zero bits. In the CI run of 4595208 the model's idle
+climb at ss_hot takes 201.9 us, against 127.9 us in signoff sim of the
+model bench on f19da65 with the switch above MUI. The leak that pushed
+VCTRL up is gone, which may explain it, but the cause was not traced, and
+the threshold search's wait now covers 2.0 times that climb
+(signoff/pending).
+
+10.2 Demodulator averaging against the noise of zero bits
+---------------------------------------------------------
+
+The remaining errors were zero bits that tripped DOUT. The chain's
+input-referred noise at the regulated gain is 25 to 35 nV/rtHz at 6 MHz
+with an equivalent bandwidth near 20 MHz, so the carrier's peak stands
+only about 17 dB over the noise. At the demodulator input the noise is
+15 to 28 mVrms against trips of 29 to 39 mV at code 100 and 42 to 57 mV
+at code 111 (pattern_noise on commit fec0283 at tt, ss_hot, ss_cold and
+ff_cold). With CP held at half the supply in a scratch deck, the noise
+alone pulls 1.8 to 2.0 uA from the rectifier at tt, ss_cold and ff_cold,
+against sinks of 3.5 to 4.7 uA at code 100 and 5.2 to 7.0 uA at code
+111, and the carrier at the regulated level pulls 11 to 13 uA. Code 111
+therefore sits near the middle, and code 100 leaves a zero only 1.5 to
+2.8 uA to fall with.
+
+The chain outputs of the noisy runs were replayed into the detector
+filter, peak_det and ask_demod in scratch decks, which at ff_hot_high
+gave the same bits as the whole channel at 1x and at 4x. The table gives the bits received at code
+111 for each seed with CP and the kick capacitor at their first values
+(0.5 pF and 0.15 pF), twice and four times. The 4x column is from
+pattern_noise on fec0283 (whole channel), the ff_hot_high column at 1x
+from commit a6f776d, and the rest from the replays.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1x
+     - 2x
+     - 4x
+   * - tt
+     - not run
+     - 32, 32, 32, 32
+     - 32, 32, 32, 32
+   * - ss_hot
+     - not run
+     - 32, 32, 32, 32
+     - 32, 32, 32, 32
+   * - ss_cold
+     - 32, 32, 32, 32
+     - 32, 32, 32, 32
+     - 32, 32, 31, 32
+   * - ff_cold
+     - 31, 32, stop, 30
+     - 30, 31, stop, 30
+     - 30, 30, 31, 30
+   * - ff_hot_high
+     - 32, 31, 32, 32
+     - 32, 32, 32, 32
+     - 32, 32, 32, 32
+   * - ff_hot_low
+     - 32, 31, 32, 31
+     - 32, 32, 32, 32
+     - 32, 32, 31, 31
+
+At 1x a zero trips on the noise, and at 4x a zero falls too slowly
+against the noise's own rectified current and a weak one rises too late.
+CP is now 1 pF and the kick 0.3 pF (2x), and the channel bench reads a
+latency of 123 to 168 ns over the four corners (CI run of 4595208). The
+whole channel at 2x (pattern_noise on 4595208, AGC Channel Records,
+section 6) receives at code 111 what the replays received at tt, ss_hot,
+ss_cold, ff_cold and ff_hot_high, with 30, 31, 31, 30 at ff_cold where the
+replay of seed 3 had stopped. At ff_hot_low it receives 32 of 32 in every
+seed, and at ff, 1.08 V, -40 C 32, 32, 32, 31.
+Code 100 misses bits at every corner run, 3 to 9 of 32 in the worst seed
+at 4x, 2 at ff_hot_high at 1x and 2 to 6 at 2x in the whole channel,
+because its sink lies too close to the noise's pull. The
+replay of seed 3 at ff_cold stopped on a timestep too small at 49.9 us at
+both 1x and 2x. The pattern in noise is therefore received at code 111,
+which a search in noise also chooses (note 8.4), and code 100 receives it
+only without noise.
+
+10.3 Gain pumped by the carrier gate in zero bits at ff_cold
+-------------------------------------------------------------
+
+At ff_cold the misses at code 111 are ones, not zeros. In zero bits VPK
+falls to 45 to 67 mV within three bits, against 143 to 152 mV without
+noise, which only the gated fast release can do, so the noise at the
+detector input (15 mVrms) opens the carrier gate, whose threshold is a
+sixteenth of the held current plus a fixed 0.28 uA. The error
+amplifier, at its full output current, then raises VCTRL from 602 to 634
+mV over four zero bits, about 10 dB on the gain law at ff_cold, the
+steepest of the corners. The next one reaches 590 to 620 mVpp, and VCTRL
+falls 38 mV within that bit, faster than the OTA alone can move it, so
+the downward boost has engaged. The ones that follow arrive at 160 to
+235 mVpp against 287 mVpp regulated. Their
+rectified current then barely exceeds the code-111 sink, and they rise
+late (pattern_noise on fec0283, seeds 1 to 4). The same pumping is
+smaller at the other corners (4 to 12 mV of VCTRL). At 2x (pattern_noise
+on 4595208) the bits decided from the runs' DOUT show misses of both
+kinds at ff_cold: the fourth zero of the first run of zeros, where DOUT
+straddles its threshold, in seeds 1 and 4, and ones after zeros that
+straddle it in every seed. At ff, 1.08 V, -40 C the one miss is that
+fourth zero, in seed 4. The gate's level
+must still open after a 6 dB step down under mismatch (note 7.27), so a
+gate that integrates over several carrier cycles, or a band limit in the
+detector branch (note 9.1), is the lever rather than a higher threshold.
+Neither is built, and the row stands in signoff/pending at ff_cold.

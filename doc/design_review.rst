@@ -16,7 +16,8 @@ circuit (R11 to R27). A second reading of the plan and the specification
 added three cases (S1 to S3). The review of the drawn channel added R28
 to R43 (section 4), and the review of the plan for the idle, the supply and the
 threshold search added V1 to V5, with a case it found without showing a
-failure listed here as V6. Each row gives the failing case, its
+failure listed here as V6. R44 came from a record of the pattern in
+the chain's noise. Each row gives the failing case, its
 severity, the fix in the circuit, and the run that shows it. Figures
 named in the last column are in the README's results table, from the
 schematic run named there.
@@ -359,7 +360,8 @@ next work.
      - The peak_det and ask_demod IB families use 2 um fingers and their
        inputs are larger (design note 7.26), and the converter tail has
        67 mV at ss_cold after the change of R28. The error amplifier's
-       boost switch is wider so that its sink MUI keeps its margin.
+       boost switch sits below its sink MUI, which keeps MUI out of
+       triode.
      - bias bench, tail_margin at every corner; the VGA stage tails are
        not in that deck
    * - R32
@@ -460,6 +462,13 @@ next work.
        window's last edge.
      - logic bench, pulses case (50 ns pulses between clock edges), and
        the planted fault that samples DOUT with the clock
+   * - R44
+     - At ff, 1.32 V, 85 C a leaking boost switch held 683 mVpp, and
+       the pattern failed in noise.
+     - high
+     - Switch below its source, 1 pF demodulator node, code 111. ff_cold
+       and ff, 1.08 V, -40 C still miss (notes 10.1 to 10.3).
+     - make pattern_noise
    * - V6
      - Codes 110 and 111, which a search in noise chooses, receive no
        pattern on transistors in any bench.

@@ -333,3 +333,136 @@ The table gives both runs.
 
 Every run receives the whole pattern. The converter referred to VSS cuts
 the envelope ripple at tt by 21 dB at 100 kHz and 18 dB at 1 MHz.
+
+6. Pattern in the chain's own noise
+===================================
+
+`make pattern_noise` runs the whole channel, vga_input, vga_stage and hpf
+extracted and the other cells as schematics, under the datasheet's
+operating conditions. It receives 2 mVpp from power-up, the preamble at
+30 us and then the 32-bit pattern 11110000101100111000100110100011. A run
+without noise at codes 100 and 111 gives the settled VCTRL and level over
+the 5 us before the preamble, and each code's latency from its own DOUT
+edges. .noise at that VCTRL (Sparse, devices and both 1 kOhm source
+resistors) gives the chain's input-referred density, and seeded noise
+shaped as that spectrum from 100 kHz to 100 MHz is added to the
+differential source, from four seeds at each code. DOUT is sampled at
+the bit centres after the latency read without noise. An idle leg driven
+by the same source compares its rms at the chain output with the .noise
+integral. The figures are estimates from .noise, and they leave out the
+detector's and the slicer's own noise. The rows pattern_noise_code7 and
+pattern_noise_code4 ask for no error in the worst seed, and
+pattern_noise_rms for the idle leg within 1 dB.
+
+The run below used the circuits of commit 4595208 (the boost switch of
+design note 10.1 and the demodulator capacitors of note 10.2). tt and
+ss_hot come from the make target, which was stopped after them. ss_cold
+and ff_cold, ff, 1.32 V, 85 C (ff_hot_high), ff, 1.08 V, 85 C
+(ff_hot_low) and ff, 1.08 V, -40 C (ff_cold_low) ran as separate
+`signoff sim` runs of the same bench on the same commit.
+ss, 1.32 V, -40 C (ss_cold_high) and ss, 1.32 V, 85 C (ss_hot_high) were
+not run. Noise is the density at 6 MHz, the demodulator input's rms from
+.noise between 100 kHz and 100 MHz, and the trips those of the
+demodulator's DC law at that corner. Bits are the bits received per seed,
+and the edge is the nearest DOUT edge to a sampling instant over the four
+seeds at code 111.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Level (mVpp)
+     - VCTRL (mV)
+     - Noise (nV/rtHz)
+     - Demodulator input (mVrms)
+     - Trips 100 / 111 (mV)
+     - Bits at 111
+     - Edge at 111 (ns)
+     - Bits at 100
+     - Idle leg (dB)
+   * - tt
+     - 335.1
+     - 632.6
+     - 30.9
+     - 21.0
+     - 34.1 / 49.8
+     - 32, 32, 32, 32
+     - 423
+     - 31, 32, 31, 30
+     - 0.59
+   * - ss_hot
+     - 396.9
+     - 685.3
+     - 35.2
+     - 27.8
+     - 39.2 / 56.9
+     - 32, 32, 32, 32
+     - 379
+     - 32, 32, 30, 31
+     - 0.59
+   * - ss_cold
+     - 388.2
+     - 757.7
+     - 29.2
+     - 22.8
+     - 29.7 / 42.6
+     - 32, 32, 32, 32
+     - 338
+     - 28, 32, 29, 27
+     - 0.62
+   * - ff_cold
+     - 287.4
+     - 601.7
+     - 25.4
+     - 15.0
+     - 28.6 / 42.1
+     - 30, 31, 31, 30
+     - 125
+     - 31, 31, 31, 30
+     - 0.65
+   * - ff_hot_high
+     - 342.0
+     - 564.4
+     - 32.0
+     - 22.8
+     - 37.5 / 55.8
+     - 32, 32, 32, 32
+     - 365
+     - 30, 32, 30, 29
+     - 0.53
+   * - ff_hot_low
+     - 435.2
+     - 563.1
+     - 30.5
+     - 28.0
+     - 36.1 / 53.5
+     - 32, 32, 32, 32
+     - 307
+     - 26, 28, 26, 27
+     - 0.52
+   * - ff_cold_low
+     - 336.5
+     - 596.1
+     - 25.5
+     - 18.0
+     - 27.6 / 40.3
+     - 32, 32, 32, 31
+     - 137
+     - 30, 32, 30, 29
+     - 0.58
+
+pattern_noise_code7 is missed at ff_cold (2 errors in the worst seed)
+and at ff_cold_low (1 error), and met at the other five corners run.
+pattern_noise_code4 is missed at every corner run, with 2 to 6 errors in
+the worst seed. pattern_noise_rms is met at every corner run, 0.52 to
+0.65 dB. The runs without noise receive 32 of 32 bits at both codes at
+every corner run. At ff_hot_low the run of seed 2 at code 111 stopped on
+a timestep too small and the bench ran it again at reltol 8e-4, as it
+does for any leg. The count of noise edges that the bench prints per
+seed is net of the pattern's own edges, so a one missed whole counts
+as -2, as in seed 3 at code 100 at ss_cold.
+
+Before the changes of design notes 10.1 and 10.2 (commit c7d202c), the
+run at ff_hot_high regulated at 682.7 mVpp with VCTRL at 588.5 mV and
+25.6 nV/rtHz, and received 27 of 32 bits at code 111 and 20 at code 100
+in the worst of four seeds.

@@ -74,7 +74,7 @@ T {drives one standard-cell
 gate and C2} 2420 130 0 0 0.2 0.2 {}
 T {Cp, about 1 pF, averages the
 rectified noise of a zero bit;
-latency about 100 ns} 1915 250 0 0 0.2 0.2 {}
+latency 120 to 170 ns} 1915 250 0 0 0.2 0.2 {}
 T {100 kOhm, slows the kick
 to about 30 ns so the loop
 through C2 stays tame} 2530 -70 0 0 0.2 0.2 {}

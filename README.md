@@ -37,31 +37,33 @@ doc/results_table.py from the table that signoff writes, and its plots
 (doc/plots) by doc/plot_datasheet.py (`make plots RUN=...`), both from
 the CI run named in them.
 
-The CI run of commit f7ae1f1 on a clean clone ran `make test` with an
+The CI run of commit 4595208 on a clean clone ran `make test` with an
 empty HOME. The channel bench meets every row at the four corners, with
-vga_input, vga_stage and hpf extracted: regulation window 0.06 to
-0.26 dB, step settling at most 13.1 us, 32 of 32 bits, 302 to 467 uA.
+vga_input, vga_stage and hpf extracted: regulation window 0.05 to
+0.27 dB, step settling at most 15.3 us, 32 of 32 bits, 301 to 467 uA.
 The gain moves at most 0.16 dB for 10 mV of supply with VCTRL held
 (supply bench), and every tail and fixed current source of bias_gen,
 peak_det, error_amp and ask_demod keeps at least 60 mV over its vdsat
-(bias bench). The rows that run failed stand in signoff/pending with
-their figures: the idle with seeded noise from .noise (DOUT high and VPK
-out of its no-carrier state at every corner, datasheet section 8.1), the
-precharge on the 100 us ramp at ss_hot, which never turns on, and one
-detector sample at ff_cold that droops at 4.23 mV/us. The model bench
-stopped at ss_hot and ss_cold in that run, on a peak detector transfer
-read where the new carrier gate is shut and on an operating point of the
-stage decks with the converter off, so model_gain had no value there and
-the planted fault caught by it was not shown. The run ended SIGNOFF FAIL
-(exit 1) in 5159 s on eight cores: the spec group took 3556 s and the
-five planted faults 1568 s, four of them caught (a shorted load resistor,
-VPK held low, a search that samples DOUT with its clock, and the idle
-noise bench's source at half size). Commit f19da65 reads the
-transfer only where the gate is open and gives the stage decks a 1 TOhm
-shunt. signoff sim of the model bench on it gives 0.69 dB at ss_cold and
-0.77 dB at ss_hot, both under the 1.5 dB limit. It and the documents after f7ae1f1 were not
-run through CI. vga_input, vga_stage and hpf each ended SIGNOFF
-PASS in their own configurations.
+(bias bench). The model's gain lies within 0.77 dB of the transistor
+chain at every corner. The rows that run failed stand in signoff/pending
+with their figures: the idle with seeded noise from .noise (DOUT high and
+VPK out of its no-carrier state at every corner, datasheet section 8.1),
+the precharge on the 100 us ramp at ss_hot, which never turns on, and one
+detector sample at ff_cold that droops at 4.23 mV/us. The run ended
+SIGNOFF OPEN for agc_channel, with its spec group at 37 of 42 items in
+4461 s and all five planted faults caught in 2299 s (a shorted load
+resistor, VPK held low, a search that samples DOUT with its clock, the
+idle noise bench's source at half size, and stage 5's two triode gate
+lines swapped), and SIGNOFF PASS for vga_input, vga_stage and hpf. CI took
+6804 s on eight cores. Another record, `make pattern_noise`, ran on the
+same machine for the first 10 minutes of the spec group and again, at a
+lower priority, through the planted faults, so these times are longer
+than the run's own. That record, on the same commit with the core
+extracted and seeded noise from .noise (an estimate), receives the
+2 mVpp pattern at code 111 in every seed at five of the seven corners it
+ran, misses 2 bits at ff_cold and 1 at ff, 1.08 V, -40 C, and misses 2
+to 6 bits at code 100 at every corner (datasheet section 8.9,
+signoff/pending).
 
 The table below gives, for each bench of that run, the number of ngspice
 or model runs and their wall time, read from the file times of the run
@@ -73,29 +75,28 @@ longer than the run's CPU time.
 
 | Bench | Runs | Wall time summed | Longest run |
 |---|---|---|---|
-| channel | 4 | 5465 s | 1431 s |
-| detector | 90 | 4080 s | 64 s |
-| model | 4 | 3800 s | 1057 s |
-| bias | 4 | 2616 s | 669 s |
-| idle_noise | 4 | 2608 s | 700 s |
-| burst | 4 | 2030 s | 537 s |
-| pattern | 3 | 1579 s | 533 s |
-| supply | 4 | 1467 s | 396 s |
-| logic | 1 | 985 s | 985 s |
-| model_noise | 1 | 977 s | 977 s |
-| im3 | 1 | 793 s | 793 s |
-| pattern_top | 1 | 526 s | 526 s |
-| quiet | 30 | 343 s | 15 s |
-| offset | 50 | 302 s | 9 s |
-| loop | 1 | 266 s | 266 s |
-| flow | 1 | 138 s | 138 s |
-| gain | 4 | 125 s | 37 s |
-| powerup | 4 | 122 s | 35 s |
-| cmfb | 4 | 29 s | 8 s |
+| channel | 4 | 6639 s | 1772 s |
+| model | 4 | 5182 s | 1424 s |
+| detector | 90 | 4639 s | 76 s |
+| bias | 4 | 3269 s | 854 s |
+| burst | 4 | 3160 s | 1321 s |
+| idle_noise | 4 | 3046 s | 833 s |
+| supply | 4 | 1823 s | 495 s |
+| pattern | 3 | 1731 s | 580 s |
+| logic | 1 | 1370 s | 1370 s |
+| model_noise | 1 | 1297 s | 1297 s |
+| im3 | 1 | 1071 s | 1071 s |
+| pattern_top | 1 | 563 s | 563 s |
+| offset | 50 | 380 s | 12 s |
+| quiet | 30 | 378 s | 15 s |
+| loop | 1 | 337 s | 337 s |
+| gain | 4 | 199 s | 61 s |
+| flow | 1 | 181 s | 181 s |
+| powerup | 4 | 139 s | 51 s |
+| cmfb | 4 | 40 s | 13 s |
 
-The model bench stopped early at ss_hot and ss_cold in that run, so its
-time is short of a whole run. The CPU time of each bench is not
-recorded; signoff reports only wall time.
+The CPU time of each bench is not recorded; signoff reports only wall
+time.
 
 ## 3. Commands
 
@@ -110,15 +111,17 @@ sign-off run. CI calls it through `.ci/run`:
 
     make test
 
-`make` alone lists the targets. Five of them are records run outside CI,
+`make` alone lists the targets. Six of them are records run outside CI,
 whose results are kept in doc/records.rst with the run that made them:
 `make crossings` (the short benches at the corners outside the signed-off
 four), `make ramps` (the 2 mVpp channel on 10 us and 100 us supply ramps),
 `make ripple` (the 2 mVpp pattern with 10 mVpp of supply ripple at
 100 kHz and 1 MHz, at tt and ss_hot),
-`make a3_sweep` (one VGA stage's a3/a1 along the gate-drive law, with and
-without the cancelling pair) and `make im3_compare` (the im3 bench with
-and without the cancelling pair). `make flow` runs thr_search through the
+`make pattern_noise` (the 2 mVpp pattern with seeded noise from .noise
+at codes 100 and 111, at every process corner at both ends of the supply
+and temperature ranges), `make a3_sweep` (one VGA stage's a3/a1 along the
+gate-drive law, with and without the cancelling pair) and
+`make im3_compare` (the im3 bench with and without the cancelling pair). `make flow` runs thr_search through the
 stock OpenROAD flow on its own, and `make logic` its Icarus tests.
 
 The real-number model (model/) runs in Icarus 13. Its parameter files
@@ -188,7 +191,7 @@ model bench showed at any corner (idle_climb_us).
 
 | Parameter     | Cycles | Covers |
 |---------------|--------|--------|
-| WAIT_CYCLES   | 400    | Four times the slowest climb of the CI run of a1127c1, 96.2 us at ss_hot. With the converter referred to VSS the climb is 77.8 us at tt and 39.6 us at ff_cold (CI run of f7ae1f1) and 82.4 us at ss_cold and 127.9 us at ss_hot (signoff sim of f19da65), so 400 cycles now cover 3.1 times the slowest (signoff/pending) |
+| WAIT_CYCLES   | 400    | Sized as four times the slowest climb of the CI run of a1127c1, 96.2 us at ss_hot. In the CI run of 4595208 the model climbs in 71.7 us at tt, 201.9 us at ss_hot, 82.4 us at ss_cold and 36.3 us at ff_cold, so 400 cycles now cover 2.0 times the slowest (signoff/pending) |
 | SETTLE_CYCLES | 8      | DOUT settling after a code change |
 | WINDOW_CYCLES | 200    | 200 bit periods of 1 us |
 
