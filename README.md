@@ -55,10 +55,14 @@ SIGNOFF OPEN for agc_channel, with its spec group at 37 of 42 items in
 resistor, VPK held low, a search that samples DOUT with its clock, the
 idle noise bench's source at half size, and stage 5's two triode gate
 lines swapped), and SIGNOFF PASS for vga_input, vga_stage and hpf. CI took
-6804 s on eight cores. Another record, `make pattern_noise`, ran on the
-same machine for the first 10 minutes of the spec group and again, at a
-lower priority, through the planted faults, so these times are longer
-than the run's own. That record, on the same commit with the core
+6804 s on eight cores, while another record, `make pattern_noise`, ran
+on the same machine for the first 10 minutes of the spec group and again,
+at a lower priority, through the planted faults. A CI run on a clean
+clone of 2a97bb1, which changed only documents, the pending list and a
+comment in a schematic, with nothing else on the machine, gave the same
+verdicts and the same five failing rows, and took 6794 s (spec group
+4250 s, planted faults 2496 s), so that sharing did not lengthen the
+first run by much. The pattern_noise record, on 4595208 with the core
 extracted and seeded noise from .noise (an estimate), receives the
 2 mVpp pattern at code 111 in every seed at five of the seven corners it
 ran, misses 2 bits at ff_cold and 1 at ff, 1.08 V, -40 C, and misses 2
