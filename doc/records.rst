@@ -456,7 +456,10 @@ and at ff_cold_low (1 error), and met at the other five corners run.
 pattern_noise_code4 is missed at every corner run, with 2 to 6 errors in
 the worst seed. pattern_noise_rms is met at every corner run, 0.52 to
 0.65 dB. The runs without noise receive 32 of 32 bits at both codes at
-every corner run. At ff_hot_low the run of seed 2 at code 111 stopped on
+ss_cold, ff_cold, ff_hot_low and ff_cold_low. The run folders of tt,
+ss_hot and ff_hot_high are gone; their rows above were typed from their
+logs before, and those logs' figures for the runs without noise were not
+kept. At ff_hot_low the run of seed 2 at code 111 stopped on
 a timestep too small and the bench ran it again at reltol 8e-4, as it
 does for any leg. The count of noise edges that the bench prints per
 seed is net of the pattern's own edges, so a one missed whole counts
