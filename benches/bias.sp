@@ -49,7 +49,9 @@ cdi    DOUTI 0    5f
 
 .control
 save v(NBF) v(NBS) v(CTF) v(CTS) v(CTI)
-tran 10n 1.03m 0 10n
+* a 100 ns step limit: truncation-error control sets the step wherever a
+* copy moves, and the 1 ms slow ramp needs no finer grid (design note 5.12)
+tran 10n 1.03m 0 100n
 
 * NB window and fast against slow
 let window_us = 30

@@ -4,6 +4,12 @@
 # ------------------------------------------------------------------
 import numpy as np
 
+# The operating points here start with a singular matrix at nodes that
+# only rppd segments join. ngspice's default dynamic gmin stepping then
+# crawls to failure before its source stepping converges. gminsteps=20
+# takes spice3 gmin stepping, which gives up at once, and the same source
+# stepping follows (design note 5.12).
+
 # VCTRL grids: the fit takes the grid points, the comparison the midpoints
 FIT_START  = 0.250
 FIT_STEP   = 0.025
@@ -99,7 +105,7 @@ STAGE_DECK = """Block {variant}: {cell} gain and pole against VCTRL
 .include {header}
 .include {netlist}
 * the shunt keeps the converter's nodes defined where VCTRL turns it off
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4 rshunt=1e12 gminsteps=20
 
 {bias}
 {diodes}
@@ -217,7 +223,7 @@ CHAIN_DECK = """Chain gain at 6 MHz at the comparison points
 .include {header}
 .include {netlist}
 .include {root}/spice/vga_chain.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 gminsteps=20
 
 {circuit}
 
@@ -227,11 +233,9 @@ let k = 0
 while k lt length(grid)
   let vk = grid[k]
   alter vctrl dc = $&vk
-  op
   ac lin 1 6meg 6meg
   let gk = db(v(OUTP) - v(OUTN))
   echo "chain $&vk $&gk"
-  destroy
   destroy
   let k = k + 1
 end
@@ -254,7 +258,7 @@ def chain_deck(vdd, header, netlist, root):
 ERROR_DECK = """Block error_amp: current law, output range and loop capacitor
 .include {header}
 .include {netlist}
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 gminsteps=20
 
 {bias}
 xpd IBPD IBPD 0 0 sg13_lv_nmos w=2u l=1u ng=2 m=1
@@ -397,7 +401,7 @@ DEMOD_DECK = """Block ask_demod: slicer trip, net current per code, capacitances
 .include {header}
 .include {netlist}
 .include demod_probe.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 gminsteps=20
 
 {bias}
 xpd IBPD IBPD 0 0 sg13_lv_nmos w=2u l=1u ng=2 m=1
@@ -484,7 +488,7 @@ NOISE_DECK = """Chain noise at VCTRL {vctrl}
 .include {netlist}
 .include {root}/spice/vga_chain.spice
 * Sparse in place of the configuration's KLU, which breaks .noise
-.option method=gear reltol=1e-4 sparse
+.option method=gear reltol=1e-4 sparse gminsteps=20
 
 {circuit}
 

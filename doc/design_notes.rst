@@ -388,6 +388,38 @@ time, which moved the floor by up to 0.22 mV. The loop bench now prints
 each leg's settled output and their spread, and the hpf bench loads the
 filter with vga_stage, which raised the loss at tt from 0.33 to 0.83 dB.
 
+5.12 Run time over the CI limit
+-------------------------------
+
+The CI of 3ecd4c6 did not finish within its limit of 7200 s on the CI
+machine. On this machine a clean clone of 2a97bb1 had taken 6794 s
+(spec group 4250 s, planted faults 2496 s). Two benches spent much of
+that time on work that no figure needs.
+
+The block decks that give the model its parameters solve several
+hundred operating points a corner, and the model, model_noise and logic
+benches and the planted fault on stage 5's gate lines each run them.
+Every one of those points starts with a singular matrix at nodes that
+only rppd segments join. ngspice's default dynamic gmin stepping then
+crawled to failure before its source stepping converged, so that stage
+6's deck took 1176 s of wall time at tt in that run. With gminsteps=20,
+spice3 gmin stepping gives up at once and the same source stepping
+follows. The chain deck also no longer solves an operating point of its
+own before each AC analysis, which solves one anyway. signoff sim of the
+model bench at tt, alone on the machine, then took 144 s of wall time
+and 7 minutes of CPU, and gave the figures of the CI run of 2a97bb1 at
+tt within 0.12 %: gain error 0.6014 against 0.6015 dB, the model's
+level at 20 mVpp 342.34 against 341.93 mVpp, and every demodulator
+threshold and peak detector figure to the printed digit.
+
+The bias bench held a 10 ns step limit through its 1.03 ms run, which
+the slow supply ramp needs only for its length. With a 100 ns limit,
+truncation-error control still sets the step wherever a copy moves.
+signoff sim at tt took 39 s against 302 s alone on the machine, with the
+same start-up time (0 us) and tail margin (86.9786 mV); the precharge
+after the fast ramp read 3.255 against 3.235 us, and VCTRL 21 us after
+that ramp 460.15 against 460.46 mV, two figures that no row judges.
+
 6. Layout
 =========
 
