@@ -29,6 +29,9 @@ OTHER_SEEDS = [1, 2, 3]
 BAND_LOW  = 100e3
 BAND_HIGH = 100e6
 STEP_S    = 2e-9
+# step limit of the transient: the B source's straight lines are followed
+# to within 0.3 % in rms at half the point spacing (design note 5.12)
+TRAN_STEP_S = 1e-9
 
 # the record: the filters settle, then the judged window
 SETTLE_S = 2e-6
@@ -70,20 +73,29 @@ echo "vctrl_v = $&vctrl_v"
 .end
 """
 
-NOISE_DECK = """Chain and detector input noise at the idle VCTRL
+# the chain's output and the detector input, as two runs started together
+NOISE_DECKS = {
+    "idle_noise": """Chain input noise at the idle VCTRL
 {circuit}
 .control
 set wr_singlescale
 noise v(outp, outn) vsig dec 40 {low} {high}
 setplot noise1
 wrdata noise_out.txt inoise_spectrum onoise_spectrum
-setplot const
+.endc
+.end
+""",
+    "idle_noise_det": """Detector input noise at the idle VCTRL
+{circuit}
+.control
+set wr_singlescale
 noise v(xdut.detp, xdut.detn) vsig dec 40 {low} {high}
-setplot noise3
+setplot noise1
 wrdata noise_det.txt onoise_spectrum
 .endc
 .end
-"""
+""",
+}
 
 TRAN_DECK = """Idle with seeded input noise, seed {seed}
 {circuit}
@@ -108,11 +120,23 @@ def circuit(vdd, vctrl=None, source="vsig   sig 0 DC 0 AC 1", solver=""):
                           source=source, solver=solver)
 
 
-def source_lines(times, volts, name="vsig", node="sig"):
-    """A PWL source on one node, one point a line."""
-    lines = [f"{name} {node} 0 PWL("]
-    lines += [f"+ {t:.4e} {v:.5e}" for t, v in zip(times, volts)]
-    lines.append("+ )")
+def source_lines(times, volts, name="vsig", node="sig", breakpoints=False):
+    """A source on one node through the points, one point a line.
+
+    With breakpoints, a PWL voltage source: ngspice ends a step at every
+    point and starts the next one short, about four steps a point. Without,
+    a B source through pwl(), which sets no breakpoints, so that the step
+    limit alone sets the steps (design note 5.12).
+    """
+    if breakpoints:
+        lines = [f"{name} {node} 0 PWL("]
+        lines += [f"+ {t:.4e} {v:.5e}" for t, v in zip(times, volts)]
+        lines.append("+ )")
+    else:
+        lines = [f"b{name[1:]} {node} 0 V = pwl(time,"]
+        lines += [f"+ {t:.4e}, {v:.5e}," for t, v in zip(times, volts)]
+        lines[-1] = lines[-1].rstrip(",")
+        lines.append("+ )")
     return "\n".join(lines) + "\n"
 
 
@@ -132,9 +156,11 @@ def main():
         probe = decks.demod_probe(model.subckt(handle.read(), "ask_demod"))
     with open(os.path.join(workdir, "demod_probe.spice"), "w") as handle:
         handle.write("\n".join(probe) + "\n")
-    legs.run({"idle_noise": NOISE_DECK.format(circuit=circuit(vdd, vctrl, solver=" sparse"),
-                                               low=BAND_LOW / 1.1, high=BAND_HIGH * 1.1),
-              "demod": decks.demod_deck(vdd, header, netlist)})
+    runs = {name: deck.format(circuit=circuit(vdd, vctrl, solver=" sparse"),
+                              low=BAND_LOW / 1.1, high=BAND_HIGH * 1.1)
+            for name, deck in NOISE_DECKS.items()}
+    runs["demod"] = decks.demod_deck(vdd, header, netlist)
+    legs.run(runs)
     params = os.path.join(workdir, "params")
     os.makedirs(params, exist_ok=True)
     trip = model.demod_parameters(workdir, params, vdd)["thresholds_mv"][CODE] * 1e-3
@@ -154,7 +180,7 @@ def main():
             handle.write(source_lines(times, volts))
         runs[f"idle_{seed}"] = TRAN_DECK.format(
             circuit=circuit(vdd, vctrl, source=""), seed=seed, source_file=source_file,
-            step=f"{STEP_S:.3g}", end=f"{end:.4g}")
+            step=f"{TRAN_STEP_S:.3g}", end=f"{end:.4g}")
     logs = legs.run(runs)
     for name, text in logs.items():
         if "Transient op" in text:

@@ -232,14 +232,28 @@ def block_runs(workdir, vdd, chain=True):
         netlist = handle.read()
     with open(os.path.join(workdir, "demod_probe.spice"), "w") as handle:
         handle.write("\n".join(decks.demod_probe(subckt(netlist, "ask_demod"))) + "\n")
-    runs = {f"stage_{variant}": decks.stage_deck(variant, vdd, header, netlist_file)
-            for variant in STAGES}
+    parts = range(decks.PARTS)
+    runs = {f"stage_{variant}_{part}": decks.stage_deck(variant, vdd, header, netlist_file, part)
+            for variant in STAGES for part in parts}
     if chain:
-        runs["chain"] = decks.chain_deck(vdd, header, netlist_file, legs.ROOT)
+        runs.update({f"chain_{part}": decks.chain_deck(vdd, header, netlist_file, legs.ROOT, part)
+                     for part in parts})
     runs["error"] = decks.error_deck(vdd, header, netlist_file)
     runs["peak"] = decks.peak_deck(vdd, header, netlist_file)
     runs["demod"] = decks.demod_deck(vdd, header, netlist_file)
-    return legs.run(runs)
+    logs = legs.run(runs)
+
+    # the parts joined in grid order: each stage's standard output and AC
+    # rows into one file each, and the chain's log
+    for variant in STAGES:
+        for name, suffix in ((f"stage_{variant}", ".log"), (f"{variant}_ac", ".txt")):
+            with open(os.path.join(workdir, name + suffix), "w") as joined:
+                for part in parts:
+                    with open(os.path.join(workdir, f"{name}_{part}{suffix}")) as handle:
+                        joined.write(handle.read())
+    if chain:
+        logs["chain"] = "".join(logs[f"chain_{part}"] for part in parts)
+    return logs
 
 
 def parameters(workdir, vdd):

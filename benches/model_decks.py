@@ -4,12 +4,6 @@
 # ------------------------------------------------------------------
 import numpy as np
 
-# The operating points here start with a singular matrix at nodes that
-# only rppd segments join. ngspice's default dynamic gmin stepping then
-# crawls to failure before its source stepping converges. gminsteps=20
-# takes spice3 gmin stepping, which gives up at once, and the same source
-# stepping follows (design note 5.12).
-
 # VCTRL grids: the fit takes the grid points, the comparison the midpoints
 FIT_START  = 0.250
 FIT_STEP   = 0.025
@@ -30,6 +24,11 @@ def compare_grid(vdd):
     """Midpoints of the fit grid, which no fit uses."""
     grid = fit_grid(vdd)
     return 0.5 * (grid[:-1] + grid[1:])
+
+
+def sweep_text(grid):
+    """Start, stop and step of a DC sweep over an evenly spaced grid."""
+    return f"{grid[0]:.6g} {grid[-1]:.6g} {grid[1] - grid[0]:.6g}"
 
 
 def vector_text(name, values):
@@ -105,7 +104,7 @@ STAGE_DECK = """Block {variant}: {cell} gain and pole against VCTRL
 .include {header}
 .include {netlist}
 * the shunt keeps the converter's nodes defined where VCTRL turns it off
-.option method=gear reltol=1e-4 rshunt=1e12 gminsteps=20
+.option method=gear reltol=1e-4 rshunt=1e12
 
 {bias}
 {diodes}
@@ -126,37 +125,59 @@ xdut   VDD 0 INP INN OUTP OUTN VG VGC NB VCM {cell}
 set wr_singlescale
 set appendwrite
 {grid}
+
+* Common mode and the current into VCTRL from DC sweeps over the grid,
+* each point starting from the one before. A fresh operating point takes
+* ngspice's whole sequence of gmin and source stepping, and the AC
+* analyses below solve one each anyway (design note 5.12).
+alter vcmoff dc = {cm_step}
+dc vctrl {sweep}
+let k = 0
+while k lt length(grid)
+  let vk = grid[k]
+  let cm1 = (v(OUTP)[k] + v(OUTN)[k]) / 2 - v(VCM)[k]
+  echo "moved $&vk $&cm1"
+  let k = k + 1
+end
+destroy
+alter vcmoff dc = 0
+dc vctrl {sweep}
+let ictl = i(vctrl)
+let k = 0
+while k lt length(grid)
+  let vk = grid[k]
+  let cm0 = (v(OUTP)[k] + v(OUTN)[k]) / 2 - v(VCM)[k]
+  let ik = ictl[k]
+  echo "op $&vk $&ik"
+  echo "centred $&vk $&cm0"
+  let k = k + 1
+end
+destroy
+
+* gain with the input moved, then the stage and what follows it centred
 let k = 0
 while k lt length(grid)
   let vk = grid[k]
   alter vctrl dc = $&vk
-
-  * common mode: output against input, and the gain with the input moved
   alter vcmoff dc = {cm_step}
-  op
-  let cm1 = (v(OUTP) + v(OUTN)) / 2 - v(VCM)
-  echo "moved $&vk $&cm1"
   ac lin 1 1meg 1meg
   let g1 = mag((v(OUTP) - v(OUTN)) / (v(sp) - v(sn)))
   echo "moved_gain $&vk $&g1"
   destroy
-  destroy
   alter vcmoff dc = 0
-  op
-  let cm0 = (v(OUTP) + v(OUTN)) / 2 - v(VCM)
-  let ictl = i(vctrl)
-  echo "op $&vk $&ictl"
-  echo "centred $&vk $&cm0"
   ac {ac}
   let vcol = vector(length(frequency)) * 0 + vk
   let stage = mag((v(OUTP) - v(OUTN)) / (v(sp) - v(sn)))
   let follow = mag((v({after_p}) - v({after_n})) / (v(OUTP) - v(OUTN)))
-  wrdata {variant}_ac.txt vcol stage follow
-  destroy
+  wrdata {variant}_ac_{part}.txt vcol stage follow
   destroy
   let k = k + 1
 end
+{transfer}.endc
+.end
+"""
 
+TRANSFER = """
 * large-signal transfer near the top of the gain range
 let vtop = {vtop}
 alter vctrl dc = $&vtop
@@ -166,14 +187,23 @@ let in = v(INP) - v(INN)
 set appendwrite = 0
 unset appendwrite
 wrdata {variant}_dc.txt in out
-.endc
-.end
 """
 
+# Each grid is run as PARTS decks of neighbouring points, started together,
+# so that a run takes a fraction of the wall time of one deck.
+PARTS = 2
 
-def stage_deck(variant, vdd, header, netlist):
-    """Deck of one stage variant: first, inner, filter (stage 3) or last."""
+
+def grid_part(grid, part):
+    """The part-th of PARTS runs of neighbouring points of a grid."""
+    return np.array_split(grid, PARTS)[part]
+
+
+def stage_deck(variant, vdd, header, netlist, part):
+    """Deck of one stage variant, first, inner, filter (stage 3) or last,
+    on one part of the grid; the last part also runs the transfer."""
     cell = "vga_input" if variant == "first" else "vga_stage"
+    grid = grid_part(fit_grid(vdd), part)
     source = STAGE_SOURCE["first" if variant == "first" else "inner"]
     diodes = dict(DIODES)
     wires = ""
@@ -195,8 +225,9 @@ def stage_deck(variant, vdd, header, netlist):
         variant=variant, cell=cell, header=header, netlist=netlist,
         bias=BIAS, diodes="\n".join(diodes.values()), source=source,
         wire_outp=wire("OUTP"), wire_outn=wire("OUTN"), load=load,
-        grid=vector_text("grid", fit_grid(vdd)), ac=AC_SWEEP,
-        after_p=after[0], after_n=after[1], vtop=f"{vdd - 0.1:.4g}", cm_step=CM_STEP)
+        grid=vector_text("grid", grid), sweep=sweep_text(grid), ac=AC_SWEEP, part=part,
+        after_p=after[0], after_n=after[1], cm_step=CM_STEP,
+        transfer=TRANSFER.format(variant=variant, vtop=f"{vdd - 0.1:.4g}") if part == PARTS - 1 else "")
 
 
 # ------------------------------------------------------------------
@@ -223,10 +254,11 @@ CHAIN_DECK = """Chain gain at 6 MHz at the comparison points
 .include {header}
 .include {netlist}
 .include {root}/spice/vga_chain.spice
-.option method=gear reltol=1e-4 gminsteps=20
+.option method=gear reltol=1e-4
 
 {circuit}
 
+* each AC analysis solves its own operating point
 .control
 {grid}
 let k = 0
@@ -244,11 +276,12 @@ end
 """
 
 
-def chain_deck(vdd, header, netlist, root):
-    """The whole chain, loaded as in the channel, at the comparison points."""
+def chain_deck(vdd, header, netlist, root, part):
+    """The whole chain, loaded as in the channel, at one part of the
+    comparison points."""
     circuit = CHAIN_CIRCUIT.format(bias=BIAS, detectors=detector_load())
     return CHAIN_DECK.format(header=header, netlist=netlist, root=root, circuit=circuit,
-                             grid=vector_text("grid", compare_grid(vdd)))
+                             grid=vector_text("grid", grid_part(compare_grid(vdd), part)))
 
 
 # ------------------------------------------------------------------
@@ -258,7 +291,7 @@ def chain_deck(vdd, header, netlist, root):
 ERROR_DECK = """Block error_amp: current law, output range and loop capacitor
 .include {header}
 .include {netlist}
-.option method=gear reltol=1e-4 gminsteps=20
+.option method=gear reltol=1e-4
 
 {bias}
 xpd IBPD IBPD 0 0 sg13_lv_nmos w=2u l=1u ng=2 m=1
@@ -401,7 +434,7 @@ DEMOD_DECK = """Block ask_demod: slicer trip, net current per code, capacitances
 .include {header}
 .include {netlist}
 .include demod_probe.spice
-.option method=gear reltol=1e-4 gminsteps=20
+.option method=gear reltol=1e-4
 
 {bias}
 xpd IBPD IBPD 0 0 sg13_lv_nmos w=2u l=1u ng=2 m=1
@@ -488,7 +521,7 @@ NOISE_DECK = """Chain noise at VCTRL {vctrl}
 .include {netlist}
 .include {root}/spice/vga_chain.spice
 * Sparse in place of the configuration's KLU, which breaks .noise
-.option method=gear reltol=1e-4 sparse gminsteps=20
+.option method=gear reltol=1e-4 sparse
 
 {circuit}
 

@@ -166,7 +166,7 @@ def main():
                                        interpolated=True)
         source_file = os.path.join(workdir, f"source_{seed}.inc")
         with open(source_file, "w") as handle:
-            handle.write(idle_noise.source_lines(times, volts, "Vnoise", "noise"))
+            handle.write(idle_noise.source_lines(times, volts, "Vnoise", "noise", breakpoints=True))
         for code in CODES:
             name = f"noisy_{code}_{seed}"
             runs[name] = deck(name, code, f"seed {seed}", f".include {source_file}", vdd)
@@ -174,7 +174,7 @@ def main():
                                    interpolated=True)
     check_file = os.path.join(workdir, "source_check.inc")
     with open(check_file, "w") as handle:
-        handle.write(idle_noise.source_lines(times, volts))
+        handle.write(idle_noise.source_lines(times, volts, breakpoints=True))
     runs["idle_check"] = idle_noise.TRAN_DECK.format(
         circuit=idle_noise.circuit(vdd, vctrl, source=""), seed="check", source_file=check_file,
         step=f"{NOISE_STEP_S:.3g}", end=f"{CHECK_S:.4g}")

@@ -393,24 +393,51 @@ filter with vga_stage, which raised the loss at tt from 0.33 to 0.83 dB.
 
 The CI of 3ecd4c6 did not finish within its limit of 7200 s on the CI
 machine. On this machine a clean clone of 2a97bb1 had taken 6794 s
-(spec group 4250 s, planted faults 2496 s). Two benches spent much of
-that time on work that no figure needs.
+(spec group 4250 s, planted faults 2496 s). The machine was loaded
+beyond its eight cores throughout, so CPU time sets the spec group's
+length: sixteen scratch runs of a 6 us channel leg together took 6 %
+more CPU time each than one alone, and eight together none. Three benches
+spent much of their CPU time on work that no figure needs. The planted
+faults run after the spec group, each with one job at a time, so the
+idle noise bench and the model bench, each run at four corners one after
+another by its fault, set that group's length.
 
-The block decks that give the model its parameters solve several
-hundred operating points a corner, and the model, model_noise and logic
-benches and the planted fault on stage 5's gate lines each run them.
-Every one of those points starts with a singular matrix at nodes that
-only rppd segments join. ngspice's default dynamic gmin stepping then
-crawled to failure before its source stepping converged, so that stage
-6's deck took 1176 s of wall time at tt in that run. With gminsteps=20,
-spice3 gmin stepping gives up at once and the same source stepping
-follows. The chain deck also no longer solves an operating point of its
-own before each AC analysis, which solves one anyway. signoff sim of the
-model bench at tt, alone on the machine, then took 144 s of wall time
-and 7 minutes of CPU, and gave the figures of the CI run of 2a97bb1 at
-tt within 0.12 %: gain error 0.6014 against 0.6015 dB, the model's
-level at 20 mVpp 342.34 against 341.93 mVpp, and every demodulator
-threshold and peak detector figure to the printed digit.
+The block decks that give the model its parameters solved each VCTRL
+point's operating point up to four times, and the model, model_noise and
+logic benches and the planted fault on stage 5's gate lines each run
+them. Every fresh operating point starts with a singular matrix at nodes
+that only rppd segments join, and ngspice's dynamic gmin stepping often
+crawls to failure before its source stepping converges: stage 6's deck
+took 1176 s of wall time at tt in that run. A first try set
+gminsteps=20, spice3 gmin stepping, which gives up at once. At tt the
+model bench then gave that run's figures within 0.12 % in 144 s alone on
+the machine, but at ss_cold and ff_cold the source stepping that followed
+failed at some points, and the CI run of c2261ae stopped there.
+gminsteps=0 failed in the same way, and so did an iteration limit of 500
+or a shunt of 1e10 Ohm on every node, on the decks of those corners. The
+decks now keep ngspice's default steps and solve fewer points: the
+common mode and the current into VCTRL come from DC sweeps over the grid,
+each point starting from the one before; each AC analysis solves its own
+operating point, so none is solved before it; and each stage deck and the
+chain deck run as two decks of neighbouring points, started together.
+signoff sim of the model bench at tt and ff_cold together then took
+276 s of wall time, and gave at tt the figures of the CI run of 2a97bb1
+to the printed digit but for the model's regulation window, 0.131774
+against 0.131776 dB.
+
+The idle noise bench drove the chain with its seeded noise through a PWL
+voltage source with a point every 2 ns. ngspice ends a step at every
+point of such a source and starts the next one short, about four and a
+half steps a point, and one seed's 7 us took 166 s of CPU alone. The
+same points through a B source's pwl(), which sets no breakpoints, with
+a 1 ns step limit, took 107 s and gave an output of 94.18 against 94.41
+mVrms, DOUT high for 4999.2 against 5000 ns and VPK up to 161.9 against
+162.1 mV (seed 1 at tt). With a 2 ns limit it took 69 s but gave 92.86
+mVrms, because its steps cut the corners of the straight lines, so the
+bench keeps 1 ns. Its two .noise analyses now run as two decks started
+together. signoff sim at tt then took 184 s of wall time for ten seeds,
+with rms error 0.39 dB against 0.41 dB. The pattern_noise record keeps
+the PWL source with which its runs were made.
 
 The bias bench held a 10 ns step limit through its 1.03 ms run, which
 the slow supply ramp needs only for its length. With a 100 ns limit,
