@@ -361,7 +361,7 @@ The crossings of these ranges the other way round are recorded apart
 ==========
 
 The table gives every row of `signoff run signoff/agc_channel.toml` in
-the CI run of commit 4595208 on a clean clone (doc/results_table.rst,
+the CI run of commit 2949a19 on a clean clone (doc/results_table.rst,
 generated from the table that signoff writes). vga_input, vga_stage and
 hpf enter every bench as their extracted layouts, and bias_gen, peak_det,
 error_amp and ask_demod as schematics. signoff calls a row of this
@@ -439,14 +439,14 @@ channel with the core extracted.
 
    Settled output against input (channel bench, mean envelope over the
    5 us before the first step, filled markers) and the same on the model
-   (model bench, 55 to 60 us, open markers). CI run of 4595208.
+   (model bench, 55 to 60 us, open markers). CI run of 2949a19.
 
 .. figure:: plots/steps.png
    :width: 80 %
 
    Envelope after each 6 dB step at tt, in dB against the level before
    that step, with the 1 dB band. Each trace is cut at the neighbouring
-   event. Channel bench, core extracted. CI run of 4595208.
+   event. Channel bench, core extracted. CI run of 2949a19.
 
 .. figure:: plots/pattern.png
    :width: 80 %
@@ -454,14 +454,14 @@ channel with the core extracted.
    Preamble and 32-bit pattern at 2 mVpp, code 100, at tt (pattern bench,
    core extracted). The bench runs only mismatch samples, so the plot shows
    the first one. The dotted line marks the start of the pattern, and the
-   grey trace the keying of the input. CI run of 4595208.
+   grey trace the keying of the input. CI run of 2949a19.
 
 .. figure:: plots/im3.png
    :width: 80 %
 
    Two-tone IM3 at 5.9 and 6.1 MHz at tt, with the gain held and with the
    loop closed, against the stretch limit (im3 bench, core extracted).
-   CI run of 4595208.
+   CI run of 2949a19.
 
 6. Real-number model
 ====================
@@ -635,7 +635,7 @@ transistor chain at the VCTRL clamp, input-referred at 6 MHz.
 
    Chain gain at 6 MHz against VCTRL, transistor chain (core extracted,
    solid) and model (dashed), at the VCTRL points that no fit used (model
-   bench). The dotted line marks the bottom of the compared range. CI run of 4595208.
+   bench). The dotted line marks the bottom of the compared range. CI run of 2949a19.
 
 7. Changes from the 1.8 V design
 ================================

@@ -445,7 +445,18 @@ truncation-error control still sets the step wherever a copy moves.
 signoff sim at tt took 39 s against 302 s alone on the machine, with the
 same start-up time (0 us) and tail margin (86.9786 mV); the precharge
 after the fast ramp read 3.255 against 3.235 us, and VCTRL 21 us after
-that ramp 460.15 against 460.46 mV, two figures that no row judges.
+that ramp 460.15 against 460.46 mV, two figures that no row judges. In
+the CI run of 2949a19 the start-up time at ss_hot read 0.275 us against
+0.344 us in that of 4595208, against a limit of 5 us.
+
+The CI run of 2949a19 on a clean clone, alone on this machine, passed
+in 4467 s: spec group 3432 s, planted faults 995 s, with the verdicts and
+the five failing rows of the run of 2a97bb1, all pending, and the
+model's gain error over the corners of the run of 4595208, 0.60149 to
+0.7694 dB. The channel bench's 2 mVpp legs,
+185 us each, ran for 1912 to 2136 s of wall time beside the rest, and
+the whole-channel transients took 55 % of the spec group's CPU time
+(README). The 30-minute aim is still missed (signoff/pending).
 
 6. Layout
 =========

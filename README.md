@@ -37,70 +37,72 @@ doc/results_table.py from the table that signoff writes, and its plots
 (doc/plots) by doc/plot_datasheet.py (`make plots RUN=...`), both from
 the CI run named in them.
 
-The CI run of commit 4595208 on a clean clone ran `make test` with an
-empty HOME. The channel bench meets every row at the four corners, with
-vga_input, vga_stage and hpf extracted: regulation window 0.05 to
-0.27 dB, step settling at most 15.3 us, 32 of 32 bits, 301 to 467 uA.
-The gain moves at most 0.16 dB for 10 mV of supply with VCTRL held
-(supply bench), and every tail and fixed current source of bias_gen,
-peak_det, error_amp and ask_demod keeps at least 60 mV over its vdsat
-(bias bench). The model's gain lies within 0.77 dB of the transistor
-chain at every corner. The rows that run failed stand in signoff/pending
-with their figures: the idle with seeded noise from .noise (DOUT high and
-VPK out of its no-carrier state at every corner, datasheet section 8.1),
-the precharge on the 100 us ramp at ss_hot, which never turns on, and one
-detector sample at ff_cold that droops at 4.23 mV/us. The run ended
-SIGNOFF OPEN for agc_channel, with its spec group at 37 of 42 items in
-4461 s and all five planted faults caught in 2299 s (a shorted load
-resistor, VPK held low, a search that samples DOUT with its clock, the
-idle noise bench's source at half size, and stage 5's two triode gate
-lines swapped), and SIGNOFF PASS for vga_input, vga_stage and hpf. CI took
-6804 s on eight cores, while another record, `make pattern_noise`, ran
-on the same machine for the first 10 minutes of the spec group and again,
-at a lower priority, through the planted faults. A CI run on a clean
-clone of 2a97bb1, which changed only documents, the pending list and a
-comment in a schematic, with nothing else on the machine, gave the same
-verdicts and the same five failing rows, and took 6794 s (spec group
-4250 s, planted faults 2496 s), so that sharing did not lengthen the
-first run by much. The pattern_noise record, on 4595208 with the core
-extracted and seeded noise from .noise (an estimate), receives the
-2 mVpp pattern at code 111 in every seed at five of the seven corners it
-ran, misses 2 bits at ff_cold and 1 at ff, 1.08 V, -40 C, and misses 2
-to 6 bits at code 100 at every corner (datasheet section 8.9,
-signoff/pending).
+The CI run of commit 2949a19 on a clean clone ran `make test` with an
+empty HOME, alone on a machine of eight cores, and passed (exit 0) in
+4467 s: the
+spec group of agc_channel took 3432 s and its five planted faults 995 s.
+The circuits are those of commit 4595208 but for a comment in
+ask_demod's schematic; the commits since changed benches, documents and
+the pending list. The channel bench meets every
+row at the four corners, with vga_input, vga_stage and hpf extracted:
+regulation window 0.05 to 0.27 dB, step settling at most 15.3 us, 32 of
+32 bits, 301 to 467 uA. The gain moves at most 0.16 dB for 10 mV of
+supply with VCTRL held (supply bench), and every tail and fixed current
+source of bias_gen, peak_det, error_amp and ask_demod keeps at least
+60 mV over its vdsat (bias bench). The model's gain lies within 0.77 dB
+of the transistor chain at every corner. The rows that run failed stand
+in signoff/pending with their figures: the idle with seeded noise from
+.noise (DOUT high and VPK out of its no-carrier state at every corner,
+datasheet section 8.1), the precharge on the 100 us ramp at ss_hot,
+which never turns on, and one detector sample at ff_cold that droops at
+4.23 mV/us. The run ended SIGNOFF OPEN for agc_channel, with its spec
+group at 37 of 42 items and all five planted faults caught (a shorted
+load resistor, VPK held low, a search that samples DOUT with its clock,
+the idle noise bench's source at half size, and stage 5's two triode gate
+lines swapped), and SIGNOFF PASS for vga_input, vga_stage and hpf. The
+CI of 3ecd4c6, with the benches of 4595208, did not finish within its
+limit of 7200 s on the CI machine; on this machine a clean clone of the
+same benches had taken 6794 s. Design note 5.12 gives what changed in
+the model, idle noise and bias benches. The pattern_noise record, on
+4595208 with the core extracted and seeded noise from .noise (an
+estimate), receives the 2 mVpp pattern at code 111 in every seed at five
+of the seven corners it ran, misses 2 bits at ff_cold and 1 at ff,
+1.08 V, -40 C, and misses 2 to 6 bits at code 100 at every corner
+(datasheet section 8.9, signoff/pending).
 
-The table below gives, for each bench of that run, the number of ngspice
-or model runs and their wall time, read from the file times of the run
-folders and summed. signoff itself reports only a time per group. The
-whole-channel and model benches run their legs and block decks as
-parallel processes in one folder, beside signoff's own parallel runs, so
-the machine was loaded beyond its eight cores and each wall time is
-longer than the run's CPU time.
+The table below gives, for each bench of the spec group of that run, the
+number of run folders and the CPU time of its ngspice and vvp processes,
+in all and for the longest one. A script outside the project read each
+process's CPU time from /proc every 3 s, so a process lost up to 3 s at
+its end. The Python that reads the waveforms is not counted, nor the
+stock flow's tools, which run outside the flow bench's folder. The
+planted faults took 6471 s of CPU in the same way, 2771 s of it for the
+model bench at four corners and 2344 s for the idle noise bench.
 
-| Bench | Runs | Wall time summed | Longest run |
+| Bench | Runs | CPU time | Longest process |
 |---|---|---|---|
-| channel | 4 | 6639 s | 1772 s |
-| model | 4 | 5182 s | 1424 s |
-| detector | 90 | 4639 s | 76 s |
-| bias | 4 | 3269 s | 854 s |
-| burst | 4 | 3160 s | 1321 s |
-| idle_noise | 4 | 3046 s | 833 s |
-| supply | 4 | 1823 s | 495 s |
-| pattern | 3 | 1731 s | 580 s |
-| logic | 1 | 1370 s | 1370 s |
-| model_noise | 1 | 1297 s | 1297 s |
-| im3 | 1 | 1071 s | 1071 s |
-| pattern_top | 1 | 563 s | 563 s |
-| offset | 50 | 380 s | 12 s |
-| quiet | 30 | 378 s | 15 s |
-| loop | 1 | 337 s | 337 s |
-| gain | 4 | 199 s | 61 s |
-| flow | 1 | 181 s | 181 s |
-| powerup | 4 | 139 s | 51 s |
-| cmfb | 4 | 40 s | 13 s |
+| channel | 4 | 6794 s | 759 s |
+| detector | 90 | 3863 s | 65 s |
+| burst | 4 | 3817 s | 287 s |
+| model | 4 | 3373 s | 139 s |
+| idle_noise | 4 | 2515 s | 126 s |
+| supply | 4 | 1551 s | 209 s |
+| im3 | 1 | 1275 s | 432 s |
+| logic | 1 | 893 s | 129 s |
+| pattern | 3 | 762 s | 261 s |
+| model_noise | 1 | 741 s | 127 s |
+| loop | 1 | 297 s | 151 s |
+| pattern_top | 1 | 247 s | 247 s |
+| bias | 4 | 156 s | 42 s |
+| offset | 50 | 132 s | 4 s |
+| quiet | 30 | 111 s | 6 s |
+| powerup | 4 | 92 s | 25 s |
+| gain | 4 | 64 s | 18 s |
+| cmfb | 4 | 9 s | 2 s |
 
-The CPU time of each bench is not recorded; signoff reports only wall
-time.
+The 26691 s of CPU time in all is close to eight cores for the 3432 s of
+the spec group. The whole-channel transients (channel, burst, supply,
+im3, pattern, pattern_top, loop) take 55 % of it.
 
 ## 3. Commands
 
