@@ -39,36 +39,35 @@ the CI run named in them.
 
 The CI run of commit 2949a19 on a clean clone ran `make test` with an
 empty HOME, alone on a machine of eight cores, and passed (exit 0) in
-4467 s: the
-spec group of agc_channel took 3432 s and its five planted faults 995 s.
-The circuits are those of commit 4595208 but for a comment in
-ask_demod's schematic; the commits since changed benches, documents and
-the pending list. The channel bench meets every
-row at the four corners, with vga_input, vga_stage and hpf extracted:
-regulation window 0.05 to 0.27 dB, step settling at most 15.3 us, 32 of
-32 bits, 301 to 467 uA. The gain moves at most 0.16 dB for 10 mV of
-supply with VCTRL held (supply bench), and every tail and fixed current
-source of bias_gen, peak_det, error_amp and ask_demod keeps at least
-60 mV over its vdsat (bias bench). The model's gain lies within 0.77 dB
-of the transistor chain at every corner. The rows that run failed stand
-in signoff/pending with their figures: the idle with seeded noise from
+4467 s: the spec group of agc_channel took 3432 s and its five planted
+faults 995 s. The circuits are those of commit 4595208 but for a comment
+in ask_demod's schematic; the commits since changed benches, documents
+and the pending list. The channel bench meets every row at the four
+corners, with vga_input, vga_stage and hpf extracted: regulation window
+0.05 to 0.27 dB, step settling at most 15.3 us, 32 of 32 bits, 301 to
+467 uA. The gain moves at most 0.16 dB for 10 mV of supply with VCTRL
+held (supply bench), and every tail and fixed current source of
+bias_gen, peak_det, error_amp and ask_demod keeps at least 60 mV over
+its vdsat (bias bench). The model's gain lies within 0.77 dB of the
+transistor chain at every corner. The rows that run failed stand in
+signoff/pending with their figures: the idle with seeded noise from
 .noise (DOUT high and VPK out of its no-carrier state at every corner,
 datasheet section 8.1), the precharge on the 100 us ramp at ss_hot,
 which never turns on, and one detector sample at ff_cold that droops at
 4.23 mV/us. The run ended SIGNOFF OPEN for agc_channel, with its spec
 group at 37 of 42 items and all five planted faults caught (a shorted
 load resistor, VPK held low, a search that samples DOUT with its clock,
-the idle noise bench's source at half size, and stage 5's two triode gate
-lines swapped), and SIGNOFF PASS for vga_input, vga_stage and hpf. The
-CI of 3ecd4c6, with the benches of 4595208, did not finish within its
-limit of 7200 s on the CI machine; on this machine a clean clone of the
-same benches had taken 6794 s. Design note 5.12 gives what changed in
-the model, idle noise and bias benches. The pattern_noise record, on
+the idle noise bench's source at half size, and stage 5's two triode
+gate lines swapped), and SIGNOFF PASS for vga_input, vga_stage and hpf.
+The CI of 3ecd4c6, with the benches of 4595208, did not finish within
+its limit of 7200 s on the CI machine; on this machine a clean clone of
+the same benches had taken 6794 s. Design note 5.12 gives what changed
+in the model, idle noise and bias benches. The pattern_noise record, on
 4595208 with the core extracted and seeded noise from .noise (an
 estimate), receives the 2 mVpp pattern at code 111 in every seed at five
-of the seven corners it ran, misses 2 bits at ff_cold and 1 at ff,
-1.08 V, -40 C, and misses 2 to 6 bits at code 100 at every corner
-(datasheet section 8.9, signoff/pending).
+of the seven corners it ran, misses 2 bits at ff_cold and 1 at ff, 1.08
+V, -40 C, and misses 2 to 6 bits at code 100 at every corner (datasheet
+section 8.9, signoff/pending).
 
 The table below gives, for each bench of the spec group of that run, the
 number of run folders and the CPU time of its ngspice and vvp processes,
