@@ -128,6 +128,8 @@ def source_lines(times, volts, name="vsig", node="sig", breakpoints=False):
     a B source through pwl(), which sets no breakpoints, so that the step
     limit alone sets the steps (design note 5.12).
     """
+    if len(times) != len(volts) or len(times) < 2:
+        raise ValueError("a source needs as many times as volts, and two points at least")
     if breakpoints:
         lines = [f"{name} {node} 0 PWL("]
         lines += [f"+ {t:.4e} {v:.5e}" for t, v in zip(times, volts)]

@@ -146,10 +146,11 @@ def main():
         probe = decks.demod_probe(model.subckt(handle.read(), "ask_demod"))
     with open(os.path.join(workdir, "demod_probe.spice"), "w") as handle:
         handle.write("\n".join(probe) + "\n")
-    legs.run({"pattern_noise": idle_noise.NOISE_DECK.format(
-                  circuit=idle_noise.circuit(vdd, vctrl, solver=" sparse"),
-                  low=idle_noise.BAND_LOW / 1.1, high=idle_noise.BAND_HIGH * 1.1),
-              "demod": decks.demod_deck(vdd, header, netlist)})
+    runs = {f"pattern_{name}": deck.format(circuit=idle_noise.circuit(vdd, vctrl, solver=" sparse"),
+                                           low=idle_noise.BAND_LOW / 1.1, high=idle_noise.BAND_HIGH * 1.1)
+            for name, deck in idle_noise.NOISE_DECKS.items()}
+    runs["demod"] = decks.demod_deck(vdd, header, netlist)
+    legs.run(runs)
     params = os.path.join(workdir, "params")
     os.makedirs(params, exist_ok=True)
     trips = model.demod_parameters(workdir, params, vdd)["thresholds_mv"]

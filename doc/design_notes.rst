@@ -437,7 +437,8 @@ mVrms, because its steps cut the corners of the straight lines, so the
 bench keeps 1 ns. Its two .noise analyses now run as two decks started
 together. signoff sim at tt then took 184 s of wall time for ten seeds,
 with rms error 0.39 dB against 0.41 dB. The pattern_noise record keeps
-the PWL source with which its runs were made.
+the PWL source with which its runs were made and takes the same two
+.noise decks; it has not been run since.
 
 The bias bench held a 10 ns step limit through its 1.03 ms run, which
 the slow supply ramp needs only for its length. With a 100 ns limit,
