@@ -130,6 +130,8 @@ def source_lines(times, volts, name="vsig", node="sig", breakpoints=False):
     """
     if len(times) != len(volts) or len(times) < 2:
         raise ValueError("a source needs as many times as volts, and two points at least")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError("a source's times must rise from point to point")
     if breakpoints:
         lines = [f"{name} {node} 0 PWL("]
         lines += [f"+ {t:.4e} {v:.5e}" for t, v in zip(times, volts)]

@@ -41,13 +41,14 @@ def test_pwl_source_with_breakpoints_names_and_node():
     assert "," not in text
 
 
-def test_sign_and_order_kept():
-    text = idle_noise.source_lines(TIMES[::-1], VOLTS[::-1])
-    assert points(text) == list(zip(TIMES[::-1], VOLTS[::-1]))
-    assert points(text)[1][1] < 0
+def test_sign_of_each_point_kept():
+    text = idle_noise.source_lines(TIMES, VOLTS[::-1])
+    assert [v for _, v in points(text)] == VOLTS[::-1]
+    assert points(text)[1][1] < 0 < points(text)[0][1]
 
 
-@pytest.mark.parametrize("times, volts", [(TIMES, VOLTS[:2]), ([0.0], [1e-4]), ([], [])])
+@pytest.mark.parametrize("times, volts", [(TIMES, VOLTS[:2]), ([0.0], [1e-4]), ([], []),
+                                          (TIMES[::-1], VOLTS), ([0.0, 2e-9, 2e-9], VOLTS)])
 def test_unequal_or_short_input_fails(times, volts):
     with pytest.raises(ValueError):
         idle_noise.source_lines(times, volts)
