@@ -498,12 +498,20 @@ vga_stage and hpf all extracted, the gain bench gives 14.7 MHz at ss_cold
 and 56.7 dB at ss_hot (signoff sim of the gain bench at the four
 corners).
 
-6.5 Latch-up spacing in vga_input
----------------------------------
+6.5 Latch-up spacing in vga_input and vga_stage
+-----------------------------------------------
 
-The upper half of the cross-quad lay more than 20 um from the substrate
-tie under the tails (LU.b). A second tie row runs between the two halves
-of the quad and joins VSS through the VSS column.
+The upper half of the cross-quad in vga_input lay more than 20 um from
+the substrate tie under the tails (LU.b). A second tie row runs between
+the two halves of the quad and joins VSS through the VSS column.
+
+In vga_stage all 18 devices of the pair row reached up to 22.5 um from
+the only substrate tie, under the tails (LU.b, read for each part of an
+N+ diffusion). A second tie row now runs between the tail gate tracks
+and the pair's tracks, in the space that was already there, and joins
+VSS through the VSS column. Every N+ diffusion of the cell lies within
+13 um of a tie; the cell's size is unchanged and its wiring capacitance
+rose from 381.2 to 381.8 fF (signoff extract).
 
 6.6 Resistor segments taller than the load resistors
 ----------------------------------------------------

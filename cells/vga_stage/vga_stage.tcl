@@ -110,6 +110,7 @@ set y 0.0
 set tail_ds  [tracks {VSS SP SN SC1 SC2} [expr {$y + 2.0}]]
 set tail_y   [expr {$y + 2.0 + 5 * $TRACK_P + 0.4}]
 set tail_g   [tracks {NB VSS} [expr {$tail_y + $TAIL_W + 0.9}]]
+set tie_y    [expr {[dict get $tail_g VSS] + 0.2}]
 set pair_ds  [tracks {VSS SP SN SX OUTP OUTN VDD CMFB SC1 SC2} [expr {$tail_y + $TAIL_W + 0.9 + 2 * $TRACK_P + 0.4}]]
 set pair_y   [expr {[dict get $pair_ds SC2] + 0.8}]
 set pair_g   [tracks {INP INN VG VGC CM VCM VSS SC1 SC2} [expr {$pair_y + $TRI_W + 0.9}]]
@@ -256,6 +257,13 @@ set vss [dict get $columns VSS]
 square {via1 metal2} $vss 0.5
 rect metal2 [expr {$vss - 0.18}] 0.32 [expr {$vss + 0.18}] [expr {[dict get $tail_ds VSS] + 0.18}]
 square via2 $vss [dict get $tail_ds VSS]
+
+# second substrate tie between the tail gate tracks and the pair's tracks,
+# so that the pair row lies within the 20 um of LU.b
+rect ptapdiff $ROW_X0 $tie_y $CELL_X1 [expr {$tie_y + 0.8}]
+rect ptapc [expr {$ROW_X0 + 0.2}] [expr {$tie_y + 0.2}] [expr {$CELL_X1 - 0.2}] [expr {$tie_y + 0.6}]
+rect metal1 [expr {$vss - 0.3}] $tie_y $CELL_X1 [expr {$tie_y + 0.8}]
+square {via1 metal2 via2 metal3 via3} $vss [expr {$tie_y + 0.4}] 0.2
 
 rect ntapdiff 0.0 [expr {$top_y}] $CELL_X1 [expr {$top_y + 1.0}]
 rect ntapc 0.2 [expr {$top_y + 0.2}] [expr {$CELL_X1 - 0.2}] [expr {$top_y + 0.8}]
