@@ -361,7 +361,7 @@ The crossings of these ranges the other way round are recorded apart
 ==========
 
 The table gives every row of `signoff run signoff/agc_channel.toml` in
-the CI run of commit 2949a19 on a clean clone (doc/results_table.rst,
+the CI run of commit caacadf on a clean clone (doc/results_table.rst,
 generated from the table that signoff writes). vga_input, vga_stage and
 hpf enter every bench as their extracted layouts, and bias_gen, peak_det,
 error_amp and ask_demod as schematics. signoff calls a row of this
