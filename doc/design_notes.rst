@@ -509,9 +509,9 @@ In vga_stage all 18 devices of the pair row reached up to 22.5 um from
 the only substrate tie, under the tails (LU.b, read for each part of an
 N+ diffusion). A second tie row now runs between the tail gate tracks
 and the pair's tracks, in the space that was already there, and joins
-VSS through the VSS column. Every N+ diffusion of the cell lies within
-13 um of a tie; the cell's size is unchanged and its wiring capacitance
-rose from 381.2 to 381.8 fF (signoff extract).
+VSS through the VSS column. By the script's coordinates the far edge of
+the pair row lies 12.4 um from it. The cell's size is unchanged and its
+wiring capacitance rose from 381.2 to 381.8 fF (signoff extract).
 
 6.6 Resistor segments taller than the load resistors
 ----------------------------------------------------
