@@ -69,14 +69,23 @@ of the seven corners it ran, misses 2 bits at ff_cold and 1 at ff, 1.08
 V, -40 C, and misses 2 to 6 bits at code 100 at every corner (datasheet
 section 8.9, signoff/pending).
 
-The table below gives, for each bench of the spec group of that run, the
-number of run folders and the CPU time of its ngspice and vvp processes,
-in all and for the longest one. A script outside the project read each
-process's CPU time from /proc every 3 s, so a process lost up to 3 s at
-its end. The Python that reads the waveforms is not counted, nor the
-stock flow's tools, which run outside the flow bench's folder. The
-planted faults took 6471 s of CPU in the same way, 2771 s of it for the
-model bench at four corners and 2344 s for the idle noise bench.
+The CI run of commit caacadf on a clean clone, the first with the second
+substrate tie row in vga_stage (design note 6.5), passed (exit 0) in
+4844 s on the same machine: spec group 3724 s, planted faults 1077 s.
+Its verdicts are those of the run of 2949a19, and its figures differ
+from them by 0.12 % at most, apart from an idle peak-to-peak that is
+numerical zero in both; the results table comes from it. The CPU times
+below were not read for it.
+
+The table below gives, for each bench of the spec group of the run of
+2949a19, the number of run folders and the CPU time of its ngspice and
+vvp processes, in all and for the longest one. A script outside the
+project read each process's CPU time from /proc every 3 s, so a process
+lost up to 3 s at its end. The Python that reads the waveforms is not
+counted, nor the stock flow's tools, which run outside the flow bench's
+folder. The planted faults took 6471 s of CPU in the same way, 2771 s of
+it for the model bench at four corners and 2344 s for the idle noise
+bench.
 
 | Bench | Runs | CPU time | Longest process |
 |---|---|---|---|
